@@ -1,0 +1,67 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand and in Python, without circuit simulation, and reported only faults they could show. A second reading of the plan and the specification added two cases (R1 and R2 below). The table keeps each finding with its fix and the run that covers it. Where a run has not been made yet, the table says so.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With the input sampled on the LSB array too, an input at code 972 grounds all 31 LSB units on the first trial and L falls to about -0.53 V for 625 ns. The L reset switch then conducts and its junction is forward biased, which moves the code by 4 to 6 LSB.
+     - breaks codes
+     - The input is sampled on the MSB array and one sampling unit on M (32 units), which is grounded during conversion. The LSB plates are held at ground while tracking, so L stays between 0.29 and 1.18 V.
+     - convert prints lowest_l_v and lowest_m_v at every corner
+   * - 2
+     - A binary search driven by the sign of the offset ends on the level below it, so the residual can reach a whole step (2.3 mV at a corner with a 2.4 mV step), over the 2 mV limit.
+     - breaks offset rows
+     - A search unit on di_n shifts every level by half a step during the search and is released at READY, so the code found rounds to the nearest level. The step is budgeted as 2R/63.
+     - trim and shift at every corner, 8 mismatch samples each
+   * - 3
+     - The trim's gain is (dC/C)·ID/gm of the input pair. With a plain switched tail the overdrive spreads by 3.1 across corners, so a trim sized for the weak corner gives too coarse a step at the strong one.
+     - breaks trim_range or offset rows
+     - The comparator is sized to keep the spread of the trim range within 2.2. A seventh trim bit is the fallback, as an architecture change reviewed again.
+     - trim_range, offset_mismatch and offset_shift at all five corners
+   * - 4
+     - A kit NOR of CLK and the enable holds a PMOS-tail StrongARM in reset for the half cycle meant for evaluation, so bit 9 is decided before its trial is driven.
+     - breaks codes
+     - The comparator clock is clkb, active low, made by a kit OR of CLK and the active-low enable.
+     - convert at typical; the trim bench clocks the comparator the same way
+   * - 5
+     - At 1.32 V with the input at 0.9 V the boosted gate reaches about 2.1 V, and at the start of track a switch whose plate was left at 0 V sees Vgd near 1.8 V for a fraction of a nanosecond.
+     - loses margin (reliability)
+     - The bound of VDD + 0.1 V applies to Vgs, Vgd and Vds of every device. Gate to bulk and well to substrate of a device with its channel formed are excluded. The gate-discharge path is cascoded.
+     - settle prints the worst Vgs, Vgd and Vds of the sampler, including the first 2 ns of track
+   * - 6
+     - A separate agreement bench would run the whole circuit twice at every corner and break the 30-minute CI target.
+     - loses margin (CI time)
+     - The agreement is printed by convert's own post script, which runs the model at the same corner.
+     - CI wall time and convert's CPU time at each landing
+   * - 7
+     - DONE pulsed on a change of DOUT in one place and at cycle 13 in another, so a reader waiting for a change stalls on a steady input.
+     - cosmetic
+     - DONE pulses at cycle 13 of every conversion.
+     - convert reads every code at its DONE pulse
+   * - 8
+     - READY was counted as cycle 56, where 2 + 4 + 6·8 is 54.
+     - cosmetic
+     - READY rises at cycle 55 at the latest, with the search unit released on the same edge.
+     - convert (ready)
+   * - R1
+     - The trim is found at one supply and temperature and kept. Its input-referred value follows ID/gm of the input pair while a threshold offset does not, so a 30 mV offset cancelled at -40 C and 1.08 V returns as 3 mV after a 10% change of ID/gm, and as 7.5 mV (over 4 LSB) after 25%. Every bench calibrates and measures at the same corner, so no row shows it.
+     - breaks offset rows in use
+     - Still open. Tracking the trim in the reset cycles is a change to the calibration and is argued here before it is built.
+     - not run yet; listed in the pending list
+   * - R2
+     - convert has no mismatch, so the right trim code is near mid-scale, and a core that connects TRIM[5:0] in reverse order still ends near mid-scale and passes. The trim and shift benches have the offset but not the core's connections.
+     - hides a broken calibration
+     - convert raises the threshold of one comparator input device by 30 mV, in the direction that needs a trim code above mid-scale, with the code limits unchanged.
+     - convert at every corner (trim_code and the codes)

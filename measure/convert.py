@@ -1,0 +1,121 @@
+"""Figures of the whole-circuit runs, read from the waveform table that the deck writes."""
+
+import argparse
+import os
+import sys
+
+from .waves import WaveError, Waves, code_from_bits, ideal_code
+
+OUTPUT_BITS = [f"v(dout{bit})" for bit in range(9, -1, -1)]
+TRIM_BITS = [f"v(trim{bit})" for bit in range(5, -1, -1)]
+DECISION_CYCLES = 10
+CONVERSION_CYCLES = 16
+DONE_CYCLE = 13
+
+
+class Conversion:
+    def __init__(self, done, sampled, code, differential, ideal):
+        self.done = done
+        self.sampled = sampled
+        self.code = code
+        self.differential = differential
+        self.ideal = ideal
+
+    @property
+    def error(self):
+        return abs(self.code - self.ideal)
+
+
+def conversions(waves, period, reference, threshold):
+    """Every conversion that DONE marks: the code read in the middle of the pulse, the input sampled 10 cycles earlier."""
+    found = []
+    for done in waves.crossings("v(done)", threshold, "rise"):
+        sampled = done - DECISION_CYCLES * period
+        middle = done + period / 2
+        if sampled < waves.time[0] or middle > waves.time[-1]:
+            continue
+        code = code_from_bits([waves.at(bit, middle) for bit in OUTPUT_BITS], threshold)
+        differential = waves.at("v(inps)", sampled) - waves.at("v(inns)", sampled)
+        found.append(Conversion(done, sampled, code, differential, ideal_code(differential, reference)))
+    return found
+
+
+def releases(waves, threshold):
+    """Rising edges of RST_N at the core's pin."""
+    return waves.crossings("v(rst_n)", threshold, "rise")
+
+
+def ready_cycles(waves, period, threshold, release):
+    """Clock cycles from a release of RST_N to the next rise of READY."""
+    rises = [time for time in waves.crossings("v(ready)", threshold, "rise") if time > release]
+    if not rises:
+        raise WaveError(f"READY never rose after the release of RST_N at {release:.4g} s")
+    return (rises[0] - release) / period
+
+
+def trim_code(waves, when, threshold):
+    return code_from_bits([waves.at(bit, when) for bit in TRIM_BITS], threshold)
+
+
+def supplies():
+    return {"v(sup)": "i(vsup)", "v(refs)": "i(vrefs)", "v(rsts)": "i(vrsts)"}
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def convert_figures(waves, period, reference, expected):
+    threshold = waves["v(sup)"][-1] / 2
+    found = conversions(waves, period, reference, threshold)
+    if len(found) != expected:
+        raise WaveError(f"{len(found)} conversions were read, {expected} expected")
+    release = releases(waves, threshold)
+    if len(release) != 1:
+        raise WaveError(f"RST_N rose {len(release)} times, once expected")
+    first_start = found[0].done - DONE_CYCLE * period
+    last_start = found[-1].done - DONE_CYCLE * period
+    figures = {
+        "code_error_lsb": max(conversion.error for conversion in found),
+        "ready_cycles": ready_cycles(waves, period, threshold, release[0]),
+        "trim_code": trim_code(waves, waves.time[-1], threshold),
+    }
+    for number, conversion in enumerate(found, start=1):
+        figures[f"code_{number}"] = conversion.code
+        figures[f"ideal_{number}"] = conversion.ideal
+    for node in ("l", "m"):
+        figures[f"lowest_{node}_v"] = min(waves.lowest(f"v(xcore.top_{node}{side})", first_start, waves.time[-1]) for side in "pn")
+    figures["analog_power_uw"] = 1e6 * waves.mean_power(supplies(), first_start, last_start)
+    return figures
+
+
+def arguments(argv, program, counted):
+    parser = argparse.ArgumentParser(prog=f"python3 -m measure.{program}")
+    parser.add_argument("table", help="wrdata table, relative to $SIGNOFF_DIR when that is set")
+    if counted:
+        parser.add_argument("--conversions", type=int, required=True)
+    parser.add_argument("--period", type=float, default=125e-9)
+    parser.add_argument("--reference", type=float, default=None, help="VREF; default $SIGNOFF_VREF")
+    options = parser.parse_args(argv)
+    if options.reference is None:
+        try:
+            options.reference = float(os.environ["SIGNOFF_VREF"])
+        except (KeyError, ValueError):
+            parser.error("give --reference or set SIGNOFF_VREF")
+    options.table = os.path.join(os.environ.get("SIGNOFF_DIR", ""), options.table)
+    return options
+
+
+def main(argv=None):
+    options = arguments(argv, "convert", counted=True)
+    try:
+        report(convert_figures(Waves.read(options.table), options.period, options.reference, options.conversions))
+    except WaveError as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

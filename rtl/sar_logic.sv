@@ -1,0 +1,148 @@
+module sar_logic (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cmp,
+  output logic       track,
+  output logic       rst_top,
+  output logic       en_n,
+  output logic [9:0] bitp,
+  output logic [9:0] bitn,
+  output logic [5:0] trim,
+  output logic       search,
+  output logic       ready,
+  output logic       done,
+  output logic [9:0] dout
+);
+
+  localparam logic [3:0] WAIT_CYCLES = 4'd4;
+  localparam logic [2:0] VOTES       = 3'd7;
+  localparam logic [3:0] LAST_PHASE  = 4'd15;
+
+  typedef enum logic [1:0] {
+    HOLD,
+    SEARCH,
+    CONVERT
+  } state_t;
+
+  logic       rst_meta_n;
+  logic       rst_sync_n;
+  state_t     state;
+  logic [3:0] count;
+  logic [2:0] votes;
+  logic [9:0] trial;
+  logic       majority;
+  logic [5:0] trim_decided;
+  logic [9:0] code_decided;
+
+  // reset release synchroniser
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_meta_n <= 1'b0;
+      rst_sync_n <= 1'b0;
+    end else begin
+      rst_meta_n <= 1'b1;
+      rst_sync_n <= rst_meta_n;
+    end
+  end
+
+  // decision of the bit under trial
+  assign majority     = ({1'b0, votes} + {3'b000, cmp}) >= 4'd4;
+  assign trim_decided = (majority ? trim & ~trial[5:0] : trim) | (trial[5:0] >> 1);
+  assign code_decided = (cmp ? bitp & ~trial : bitp) | (trial >> 1);
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      state   <= HOLD;
+      count   <= 4'd0;
+      votes   <= 3'd0;
+      trial   <= 10'd0;
+      track   <= 1'b0;
+      rst_top <= 1'b1;
+      en_n    <= 1'b1;
+      bitp    <= 10'd0;
+      bitn    <= 10'd0;
+      trim    <= 6'd0;
+      search  <= 1'b0;
+      ready   <= 1'b0;
+      done    <= 1'b0;
+      dout    <= 10'd0;
+    end else begin
+      done <= 1'b0;
+
+      case (state)
+
+        // top plates at vrst before the search
+        HOLD: begin
+          count <= count + 4'd1;
+          if (count == WAIT_CYCLES - 4'd1) begin
+            state  <= SEARCH;
+            count  <= 4'd0;
+            trial  <= 10'b0000100000;
+            trim   <= 6'b100000;
+            search <= 1'b1;
+          end
+        end
+
+        // trim search, one set cycle and seven votes a bit
+        SEARCH: begin
+          count <= count + 4'd1;
+          if (count == 4'd0) begin
+            en_n  <= 1'b0;
+            votes <= 3'd0;
+          end else begin
+            votes <= votes + {2'b00, cmp};
+            if (count == {1'b0, VOTES}) begin
+              count <= 4'd0;
+              en_n  <= 1'b1;
+              trim  <= trim_decided;
+              trial <= trial >> 1;
+              if (trial[0]) begin
+                state  <= CONVERT;
+                count  <= LAST_PHASE;
+                search <= 1'b0;
+                ready  <= 1'b1;
+              end
+            end
+          end
+        end
+
+        // conversion, count is the phase of the current cycle
+        CONVERT: begin
+          count <= count + 4'd1;
+          case (count)
+            4'd15: begin
+              track   <= 1'b1;
+              rst_top <= 1'b1;
+              bitp    <= 10'd0;
+              bitn    <= 10'd0;
+            end
+            4'd2: begin
+              track   <= 1'b0;
+              rst_top <= 1'b0;
+              en_n    <= 1'b0;
+              trial   <= 10'b1000000000;
+              bitp    <= 10'b1000000000;
+              bitn    <= 10'b0111111111;
+            end
+            4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd10, 4'd11, 4'd12: begin
+              trial <= trial >> 1;
+              bitp  <= code_decided;
+              bitn  <= ~code_decided;
+              if (count == 4'd12) begin
+                en_n    <= 1'b1;
+                rst_top <= 1'b1;
+                done    <= 1'b1;
+                dout    <= code_decided;
+              end
+            end
+            default: ;
+          endcase
+        end
+
+        default: state <= HOLD;
+
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from measure.convert import convert_figures, conversions
+from measure.waves import WaveError, Waves
+
+PERIOD = 125e-9
+VDD = 1.2
+REFERENCE = 0.9
+
+
+def synthetic(codes, outputs, release=1e-6, ready_cycles=54.5, dips=None):
+    """A run with DONE pulses reading `outputs` for inputs at the centres of `codes`."""
+    time = np.arange(0, release + (ready_cycles + 1 + 16 * len(codes) + 2) * PERIOD, 1e-9)
+    columns = {"time": time, "v(sup)": np.full_like(time, VDD), "i(vsup)": np.full_like(time, -10e-6),
+               "v(refs)": np.full_like(time, REFERENCE), "i(vrefs)": np.full_like(time, -2e-6),
+               "v(rsts)": np.full_like(time, 0.3), "i(vrsts)": np.zeros_like(time)}
+    columns["v(rst_n)"] = np.where(time >= release, VDD, 0.0)
+    ready = release + ready_cycles * PERIOD
+    columns["v(ready)"] = np.where(time >= ready, VDD, 0.0)
+    start = ready + PERIOD / 2
+    done = np.zeros_like(time)
+    bits = np.zeros((10, time.size))
+    inps, inns = np.full_like(time, 0.45), np.full_like(time, 0.45)
+    for number, (code, output) in enumerate(zip(codes, outputs)):
+        begin = start + 16 * PERIOD * number
+        differential = REFERENCE * (code - 511) / 512
+        window = (time >= begin - 8 * PERIOD) & (time < begin + 8 * PERIOD)
+        inps[window], inns[window] = 0.45 + differential / 2, 0.45 - differential / 2
+        pulse = (time >= begin + 13 * PERIOD) & (time < begin + 14 * PERIOD)
+        done[pulse] = VDD
+        held = (time >= begin + 13 * PERIOD) & (time < begin + 29 * PERIOD)
+        for bit in range(10):
+            bits[9 - bit, held] = VDD * ((output >> bit) & 1)
+    columns["v(done)"], columns["v(inps)"], columns["v(inns)"] = done, inps, inns
+    for bit in range(10):
+        columns[f"v(dout{9 - bit})"] = bits[bit]
+    for bit in range(6):
+        columns[f"v(trim{bit})"] = np.full_like(time, VDD * (bit in (0, 5)))
+    dips = dips or {}
+    for node in ("top_lp", "top_ln", "top_mp", "top_mn"):
+        trace = np.full_like(time, 0.3)
+        if node in dips:
+            trace[time.size * 3 // 4] = dips[node]
+        columns[f"v(xcore.{node})"] = trace
+    return Waves(columns)
+
+
+CODES = [51, 384, 639, 972]
+
+
+def test_reads_each_code_and_its_ideal():
+    waves = synthetic(CODES, CODES)
+    found = conversions(waves, PERIOD, REFERENCE, VDD / 2)
+    assert [conversion.code for conversion in found] == CODES
+    assert [conversion.ideal for conversion in found] == CODES
+
+
+@pytest.mark.parametrize("outputs", [[54, 383, 639, 972], [51, 384, 638, 975]])
+def test_code_error_is_the_largest_in_either_order(outputs):
+    figures = convert_figures(synthetic(CODES, outputs), PERIOD, REFERENCE, 4)
+    assert figures["code_error_lsb"] == 3
+
+
+def test_ready_cycles_from_the_release():
+    figures = convert_figures(synthetic(CODES, CODES, ready_cycles=54.5), PERIOD, REFERENCE, 4)
+    assert figures["ready_cycles"] == pytest.approx(54.5, abs=0.02)
+
+
+def test_trim_code_is_msb_first():
+    figures = convert_figures(synthetic(CODES, CODES), PERIOD, REFERENCE, 4)
+    assert figures["trim_code"] == 0b100001
+
+
+@pytest.mark.parametrize("dips", [{"top_mp": -0.09, "top_mn": 0.1}, {"top_mp": 0.1, "top_mn": -0.09}])
+def test_lowest_m_takes_either_side(dips):
+    figures = convert_figures(synthetic(CODES, CODES, dips=dips), PERIOD, REFERENCE, 4)
+    assert figures["lowest_m_v"] == pytest.approx(-0.09)
+    assert figures["lowest_l_v"] == pytest.approx(0.3)
+
+
+def test_analog_power_adds_vdd_and_vref():
+    figures = convert_figures(synthetic(CODES, CODES), PERIOD, REFERENCE, 4)
+    assert figures["analog_power_uw"] == pytest.approx(1.2 * 10 + 0.9 * 2)
+
+
+def test_a_missing_conversion_fails():
+    with pytest.raises(WaveError):
+        convert_figures(synthetic(CODES[:3], CODES[:3]), PERIOD, REFERENCE, 4)
