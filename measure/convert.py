@@ -6,8 +6,8 @@ import sys
 
 from .waves import WaveError, Waves, code_from_bits, ideal_code
 
-OUTPUT_BITS = [f"v(dout{bit})" for bit in range(9, -1, -1)]
-TRIM_BITS = [f"v(trim{bit})" for bit in range(5, -1, -1)]
+OUTPUT_BITS = [f"dout{bit}" for bit in range(9, -1, -1)]
+TRIM_BITS = [f"trim{bit}" for bit in range(5, -1, -1)]
 DECISION_CYCLES = 10
 CONVERSION_CYCLES = 16
 DONE_CYCLE = 13
@@ -29,25 +29,25 @@ class Conversion:
 def conversions(waves, period, reference, threshold):
     """Every conversion that DONE marks: the code read in the middle of the pulse, the input sampled 10 cycles earlier."""
     found = []
-    for done in waves.crossings("v(done)", threshold, "rise"):
+    for done in waves.crossings("done", threshold, "rise"):
         sampled = done - DECISION_CYCLES * period
         middle = done + period / 2
         if sampled < waves.time[0] or middle > waves.time[-1]:
             continue
         code = code_from_bits([waves.at(bit, middle) for bit in OUTPUT_BITS], threshold)
-        differential = waves.at("v(inps)", sampled) - waves.at("v(inns)", sampled)
+        differential = waves.at("inps", sampled) - waves.at("inns", sampled)
         found.append(Conversion(done, sampled, code, differential, ideal_code(differential, reference)))
     return found
 
 
 def releases(waves, threshold):
     """Rising edges of RST_N at the core's pin."""
-    return waves.crossings("v(rst_n)", threshold, "rise")
+    return waves.crossings("rst_n", threshold, "rise")
 
 
 def ready_cycles(waves, period, threshold, release):
     """Clock cycles from a release of RST_N to the next rise of READY."""
-    rises = [time for time in waves.crossings("v(ready)", threshold, "rise") if time > release]
+    rises = [time for time in waves.crossings("ready", threshold, "rise") if time > release]
     if not rises:
         raise WaveError(f"READY never rose after the release of RST_N at {release:.4g} s")
     return (rises[0] - release) / period
@@ -58,7 +58,7 @@ def trim_code(waves, when, threshold):
 
 
 def supplies():
-    return {"v(sup)": "i(vsup)", "v(refs)": "i(vrefs)", "v(rsts)": "i(vrsts)"}
+    return {"sup": "vsup#branch", "refs": "vrefs#branch", "rsts": "vrsts#branch"}
 
 
 def report(figures):
@@ -67,7 +67,7 @@ def report(figures):
 
 
 def convert_figures(waves, period, reference, expected):
-    threshold = waves["v(sup)"][-1] / 2
+    threshold = waves["sup"][-1] / 2
     found = conversions(waves, period, reference, threshold)
     if len(found) != expected:
         raise WaveError(f"{len(found)} conversions were read, {expected} expected")
@@ -84,8 +84,8 @@ def convert_figures(waves, period, reference, expected):
     for number, conversion in enumerate(found, start=1):
         figures[f"code_{number}"] = conversion.code
         figures[f"ideal_{number}"] = conversion.ideal
-    for node in ("l", "m"):
-        figures[f"lowest_{node}_v"] = min(waves.lowest(f"v(xcore.top_{node}{side})", first_start, waves.time[-1]) for side in "pn")
+    for node in ("lp", "ln", "mp", "mn"):
+        figures[f"lowest_{node}_v"] = waves.lowest(f"xcore.top_{node}", first_start, waves.time[-1])
     figures["analog_power_uw"] = 1e6 * waves.mean_power(supplies(), first_start, last_start)
     return figures
 

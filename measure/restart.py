@@ -7,7 +7,7 @@ from .waves import WaveError, Waves
 
 
 def restart_figures(waves, period, reference):
-    threshold = waves["v(sup)"][-1] / 2
+    threshold = waves["sup"][-1] / 2
     release = releases(waves, threshold)
     if len(release) != 2:
         raise WaveError(f"RST_N rose {len(release)} times, twice expected")
@@ -19,13 +19,13 @@ def restart_figures(waves, period, reference):
     high, low = sorted(before, key=lambda conversion: conversion.differential, reverse=True)
     if not high.differential > reference > -reference > low.differential:
         raise WaveError("the first two inputs are not beyond full scale on either side")
-    fall = [time for time in waves.crossings("v(rst_n)", threshold, "fall") if release[0] < time < release[1]]
+    fall = [time for time in waves.crossings("rst_n", threshold, "fall") if release[0] < time < release[1]]
     if len(fall) != 1:
         raise WaveError(f"RST_N fell {len(fall)} times between the releases, once expected")
     last_done = before[-1].done
     if not last_done + (16 - DONE_CYCLE) * period < fall[0] < last_done + (16 - DONE_CYCLE + 13) * period:
         raise WaveError("RST_N did not fall during the bit cycles of the third conversion")
-    ready_low = waves.at("v(ready)", (fall[0] + release[1]) / 2) < threshold
+    ready_low = waves.at("ready", (fall[0] + release[1]) / 2) < threshold
     return {
         "overrange_high_code": high.code,
         "overrange_low_code": low.code,

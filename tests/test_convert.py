@@ -12,12 +12,12 @@ REFERENCE = 0.9
 def synthetic(codes, outputs, release=1e-6, ready_cycles=54.5, dips=None):
     """A run with DONE pulses reading `outputs` for inputs at the centres of `codes`."""
     time = np.arange(0, release + (ready_cycles + 1 + 16 * len(codes) + 2) * PERIOD, 1e-9)
-    columns = {"time": time, "v(sup)": np.full_like(time, VDD), "i(vsup)": np.full_like(time, -10e-6),
-               "v(refs)": np.full_like(time, REFERENCE), "i(vrefs)": np.full_like(time, -2e-6),
-               "v(rsts)": np.full_like(time, 0.3), "i(vrsts)": np.zeros_like(time)}
-    columns["v(rst_n)"] = np.where(time >= release, VDD, 0.0)
+    columns = {"time": time, "sup": np.full_like(time, VDD), "vsup#branch": np.full_like(time, -10e-6),
+               "refs": np.full_like(time, REFERENCE), "vrefs#branch": np.full_like(time, -2e-6),
+               "rsts": np.full_like(time, 0.3), "vrsts#branch": np.zeros_like(time)}
+    columns["rst_n"] = np.where(time >= release, VDD, 0.0)
     ready = release + ready_cycles * PERIOD
-    columns["v(ready)"] = np.where(time >= ready, VDD, 0.0)
+    columns["ready"] = np.where(time >= ready, VDD, 0.0)
     start = ready + PERIOD / 2
     done = np.zeros_like(time)
     bits = np.zeros((10, time.size))
@@ -32,17 +32,17 @@ def synthetic(codes, outputs, release=1e-6, ready_cycles=54.5, dips=None):
         held = (time >= begin + 13 * PERIOD) & (time < begin + 29 * PERIOD)
         for bit in range(10):
             bits[9 - bit, held] = VDD * ((output >> bit) & 1)
-    columns["v(done)"], columns["v(inps)"], columns["v(inns)"] = done, inps, inns
+    columns["done"], columns["inps"], columns["inns"] = done, inps, inns
     for bit in range(10):
-        columns[f"v(dout{9 - bit})"] = bits[bit]
+        columns[f"dout{9 - bit}"] = bits[bit]
     for bit in range(6):
-        columns[f"v(trim{bit})"] = np.full_like(time, VDD * (bit in (0, 5)))
+        columns[f"trim{bit}"] = np.full_like(time, VDD * (bit in (0, 5)))
     dips = dips or {}
     for node in ("top_lp", "top_ln", "top_mp", "top_mn"):
         trace = np.full_like(time, 0.3)
         if node in dips:
             trace[time.size * 3 // 4] = dips[node]
-        columns[f"v(xcore.{node})"] = trace
+        columns[f"xcore.{node}"] = trace
     return Waves(columns)
 
 
@@ -72,11 +72,20 @@ def test_trim_code_is_msb_first():
     assert figures["trim_code"] == 0b100001
 
 
-@pytest.mark.parametrize("dips", [{"top_mp": -0.09, "top_mn": 0.1}, {"top_mp": 0.1, "top_mn": -0.09}])
-def test_lowest_m_takes_either_side(dips):
+def test_lowest_voltage_of_each_node():
+    dips = {"top_mp": -0.09, "top_mn": 0.1, "top_lp": 0.25}
     figures = convert_figures(synthetic(CODES, CODES, dips=dips), PERIOD, REFERENCE, 4)
-    assert figures["lowest_m_v"] == pytest.approx(-0.09)
-    assert figures["lowest_l_v"] == pytest.approx(0.3)
+    assert figures["lowest_mp_v"] == pytest.approx(-0.09)
+    assert figures["lowest_mn_v"] == pytest.approx(0.1)
+    assert figures["lowest_lp_v"] == pytest.approx(0.25)
+    assert figures["lowest_ln_v"] == pytest.approx(0.3)
+
+
+def test_lowest_voltage_ignores_the_start_up():
+    waves = synthetic(CODES, CODES)
+    waves.columns["xcore.top_mp"][5] = -0.5
+    figures = convert_figures(waves, PERIOD, REFERENCE, 4)
+    assert figures["lowest_mp_v"] == pytest.approx(0.3)
 
 
 def test_analog_power_adds_vdd_and_vref():

@@ -1,0 +1,52 @@
+# kawa-sar
+
+kawa-sar is a 10-bit, 500 kS/s differential SAR ADC hard macro for a microcontroller on IHP SG13G2. Each input is sampled by bootstrapped NMOS switches onto the MSB array of its own split-capacitor DAC (two 5-bit cap_cmim arrays joined by a bridge capacitor) while the top plates are held at VRST. The converter then decides one bit per 8 MHz clock cycle, driving each bottom plate to VREF or ground, and a PMOS-input StrongARM comparator reads the two MSB top plates. A 6-bit capacitive trim array on the comparator's internal nodes is found at every start-up by the same successive-approximation register. The logic is one SystemVerilog state machine, simulated inside the transistor-level runs through ngspice's d_cosim and Verilator.
+
+```
+            VREF      VRST                        CLK  RST_N
+              |         |                           |     |
+ VINP --+--[sampler P]--+--> top_mp --+      +--------------------+
+        |   bootstrap   |             |      |      sar_logic     |--> READY, DONE
+        |  [driver x11]-+--[cdac P]   +----->|  16 cycles/conv.   |--> DOUT[9:0]
+        |                  M | bridge | L    |  start-up trim     |--> TRIM[5:0]
+        |                             v      +--------------------+
+        |                      [comparator]--cmp-->   |  |  |
+        |                       |  di_p, di_n          |  |  +-- bits, hiz to drivers
+        |                      [trim_array]<-- trim, search
+ VINN --+--[sampler N]--+--> top_mn --+           clkb = OR(CLK, en_n)
+            [driver x11]-+--[cdac N]
+```
+
+## Results
+
+SIGNOFF_RESULTS_PLACEHOLDER
+
+## Running it
+
+The project needs these tools on the machine: ngspice 45 (with d_cosim and the vlnggen script), Verilator, Yosys, Icarus Verilog, Python 3 with the packages in requirements.txt, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. signoff judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+
+On a fresh machine, from the repository's root:
+
+```
+make setup && make convert
+```
+
+builds the logic and runs one conversion bench at the typical corner, printing each code with its ideal value, the trim code and the other figures. The tests run with
+
+```
+make test
+```
+
+CI runs `bash .ci/run`, which installs what it uses, builds from source, runs the tests above, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a file: sampler, cdac, driver, comparator, trim_array; kawa_sar_core joins them with estimated wire loads; sar_logic wraps the Verilated logic for d_cosim |
+| rtl/ | sar_logic.sv and its co-simulation wrapper |
+| benches/ | ngspice decks: convert, restart, settle, trim, shift, noise |
+| measure/ | the whole-circuit runs' measurements (codes, ready time, power), run as post scripts |
+| sizing/ | gm/ID, switch and delay sweeps, with the small tables they write |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review, and a note for each design failure met in doc/notes/ |
