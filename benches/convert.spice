@@ -26,6 +26,10 @@ vrstn rstns 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 .tran 0.5n {t_stop} 0 2n uic
 
 .control
+* one input device's threshold raised 30 mV, the side that needs a trim code above mid-scale,
+* so the run shows the logic and the core's trim wiring removing an offset
+let delvto_drawn = @n.xcore.xcmp.xinn.nsg13_lv_pmos[delvto]
+alter @n.xcore.xcmp.xinn.nsg13_lv_pmos[delvto] = delvto_drawn + 0.03
 run
 set wr_singlescale
 set wr_vecnames
