@@ -19,7 +19,19 @@ kawa-sar is a 10-bit, 500 kS/s differential SAR ADC hard macro for a microcontro
 
 ## Results
 
-SIGNOFF_RESULTS_PLACEHOLDER
+Every figure below is from the transistor schematic with estimated wire loads (the DAC is not drawn yet), simulated with `signoff sim` on 2026-12-21. The bench and corner that made each figure are named beside it. CI repeats these runs at every corner on each landing, and its `signoff run` table is the record.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| codes_typ: largest code error of four DC inputs (codes 51, 384, 639, 972) | 4 LSB | 0 LSB, every code exact | convert, typ |
+| ready: cycles from reset release to READY | 64 | 53.8 | convert, typ |
+| trim code found with one input threshold raised 30 mV | above 32 | 48 | convert, typ |
+| settle: sampled error after a full-scale step | 0.5 LSB | 0.0023 LSB (typ) to 0.058 LSB (fast_hot) | settle, all five corners |
+| analog power (VDD, VREF, VRST; logic not included) | 60 uW with the logic | 7.2 uW | convert, typ |
+| input 20 mV beyond either end of full scale | 1023 and 0 | 1023 and 0 | restart, typ |
+| cycles to READY after RST_N is pulled low in a conversion | 64 | 53.8 | restart, typ |
+COMPARATOR_ROWS
+The model rows (SNDR, DNL, INL, agreement), the power row (it needs the routed logic's power), the logic's bench, reset test and flow, and the drawn DAC are not built yet. They are listed in signoff/pending.
 
 ## Running it
 
