@@ -19,7 +19,7 @@ Findings
      - With the input sampled on the LSB array too, an input at code 972 grounds all 31 LSB units on the first trial and L falls to about -0.53 V for 625 ns. The L reset switch then conducts and its junction is forward biased, which moves the code by 4 to 6 LSB.
      - breaks codes
      - The input is sampled on the MSB array and one sampling unit on M (32 units), which is grounded during conversion. The LSB plates are held at ground while tracking, so L stays between 0.29 and 1.18 V.
-     - convert prints lowest_l_v and lowest_m_v at every corner
+     - convert prints the lowest voltage of each L and M node at every corner. At typ, L stays between 0.28 and 1.20 V through the bit cycles and dips to -0.059 V for a moment at the start of track, when the LSB plates are grounded while the reset switch holds L. M reaches -0.10 V in the bit cycles and -0.26 V for a few ns as the first trial is driven.
    * - 2
      - A binary search driven by the sign of the offset ends on the level below it, so the residual can reach a whole step (2.3 mV at a corner with a 2.4 mV step), over the 2 mV limit.
      - breaks offset rows
@@ -39,7 +39,7 @@ Findings
      - At 1.32 V with the input at 0.9 V the boosted gate reaches about 2.1 V, and at the start of track a switch whose plate was left at 0 V sees Vgd near 1.8 V for a fraction of a nanosecond.
      - loses margin (reliability)
      - The bound of VDD + 0.1 V applies to Vgs, Vgd and Vds of every device. Gate to bulk and well to substrate of a device with its channel formed are excluded. The gate-discharge path is cascoded.
-     - settle prints the worst Vgs, Vgd and Vds of the sampler, including the first 2 ns of track
+     - settle prints the worst Vgs, Vgd and Vds of the sampler over the whole run, including the first 2 ns of track. Vgs and Vgd stay within VDD + 0.1 V at every corner, but the boot-gate cascode sees up to 1.49 V (slow_cold) for a moment as track ends, which is listed as open
    * - 6
      - A separate agreement bench would run the whole circuit twice at every corner and break the 30-minute CI target.
      - loses margin (CI time)
@@ -58,10 +58,10 @@ Findings
    * - R1
      - The trim is found at one supply and temperature and kept. Its input-referred value follows ID/gm of the input pair while a threshold offset does not, so a 30 mV offset cancelled at -40 C and 1.08 V returns as 3 mV after a 10% change of ID/gm, and as 7.5 mV (over 4 LSB) after 25%. Every bench calibrates and measures at the same corner, so no row shows it.
      - breaks offset rows in use
-     - Still open. Tracking the trim in the reset cycles is a change to the calibration and is argued here before it is built.
-     - not run yet; listed in the pending list
+     - Still open. The case holds: with the inn device's threshold raised 30 mV and the code found at slow_cold, warming to 125 C leaves 12.2 mV and raising VDD to 1.32 V leaves 9.2 mV (shift bench, slow_cold, no mismatch). A fix would track the trim during the reset cycles, which changes the calibration and is argued here, with this run as its failing case, before it is built.
+     - shift prints residual_drift_mv at every corner (row offset_drift); listed as open
    * - R2
      - convert has no mismatch, so the right trim code is near mid-scale, and a core that connects TRIM[5:0] in reverse order still ends near mid-scale and passes. The trim and shift benches have the offset but not the core's connections.
      - hides a broken calibration
-     - convert raises the threshold of one comparator input device by 30 mV, in the direction that needs a trim code above mid-scale, with the code limits unchanged.
+     - convert raises the threshold of the inn input device by 30 mV, which needs a trim code above mid-scale, with the code limits unchanged. At typ the logic found code 48 and all four codes were exact.
      - convert at every corner (trim_code and the codes)
