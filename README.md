@@ -19,19 +19,26 @@ kawa-sar is a 10-bit, 500 kS/s differential SAR ADC hard macro for a microcontro
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire loads (the DAC is not drawn yet), simulated with `signoff sim` on 2026-12-21. The bench and corner that made each figure are named beside it. CI repeats these runs at every corner on each landing, and its `signoff run` table is the record.
+Every figure below is from the transistor schematic with estimated wire loads (the DAC is not drawn yet), simulated on 2026-12-21 with `signoff sim` (convert, restart and settle at typ) and with a whole `signoff run` in a fresh clone (every corner and mismatch sample). The bench and corner that made each figure are named beside it. CI repeats these runs at every corner on each landing, and its `signoff run` table is the record.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | codes_typ: largest code error of four DC inputs (codes 51, 384, 639, 972) | 4 LSB | 0 LSB, every code exact | convert, typ |
-| ready: cycles from reset release to READY | 64 | 53.8 | convert, typ |
-| trim code found with one input threshold raised 30 mV | above 32 | 48 | convert, typ |
+| codes: the same at every corner | 4 LSB | 1 LSB at slow_hot, 0 at slow_cold and fast_hot; fast_cold stops during calibration (open) | convert, all five corners |
+| ready: cycles from reset release to READY | 64 | 53.8 | convert, four corners |
+| trim code found with one input threshold raised 30 mV | above 32 | 45 (fast_hot) to 52 (slow_cold) | convert, four corners |
 | settle: sampled error after a full-scale step | 0.5 LSB | 0.0023 LSB (typ) to 0.058 LSB (fast_hot) | settle, all five corners |
 | analog power (VDD, VREF, VRST; logic not included) | 60 uW with the logic | 7.2 uW | convert, typ |
+| offset_mismatch: residual offset after calibration, 8 mismatch samples | 2 mV | 1.05 mV worst (fast_hot) | trim, all five corners |
+| offset_raw: offset before trim (stated) | none | -3.3 to +2.5 mV | trim, all five corners |
+| offset_shift: residual with one input threshold raised 30 mV | 2 mV | 1.27 mV worst (slow_hot) | shift, all five corners |
+| trim_range: smaller reach of the end codes | 45 mV | 49.2 mV (slow_cold) to 72.6 mV (fast_hot) | trim, all five corners |
+| noise: input-referred, an estimate from .noise | 500 uV | 200 uV worst (fast_hot) | noise, all five corners |
+| offset kept while temperature or supply moves (own row) | 2 mV | 13.0 mV worst (slow_cold), not met | shift, all five corners |
 | input 20 mV beyond either end of full scale | 1023 and 0 | 1023 and 0 | restart, typ |
 | cycles to READY after RST_N is pulled low in a conversion | 64 | 53.8 | restart, typ |
-COMPARATOR_ROWS
-The model rows (SNDR, DNL, INL, agreement), the power row (it needs the routed logic's power), the logic's bench, reset test and flow, and the drawn DAC are not built yet. They are listed in signoff/pending.
+
+The model rows (SNDR, DNL, INL, agreement), the power row (it needs the routed logic's power), the logic's bench, reset test and flow, and the drawn DAC are not built yet. They are listed in signoff/pending with the rows that are not met: the convert run at fast_cold, which stops during calibration, and the offset left when the trim found at start-up is kept while temperature or supply moves.
 
 ## Running it
 
