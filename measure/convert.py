@@ -107,14 +107,20 @@ def arguments(argv, program, counted):
     return options
 
 
-def main(argv=None):
-    options = arguments(argv, "convert", counted=True)
+def command(argv, program, figures, counted=False):
+    """Read the table a run wrote, print its figures, and return the exit status."""
+    options = arguments(argv, program, counted)
     try:
-        report(convert_figures(Waves.read(options.table), options.period, options.reference, options.conversions))
+        report(figures(Waves.read(options.table), options))
     except WaveError as error:
-        print(f"convert: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return command(argv, "convert", lambda waves, options: convert_figures(
+        waves, options.period, options.reference, options.conversions), counted=True)
 
 
 if __name__ == "__main__":

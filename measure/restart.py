@@ -2,8 +2,8 @@
 
 import sys
 
-from .convert import DONE_CYCLE, arguments, conversions, ready_cycles, releases, report
-from .waves import WaveError, Waves
+from .convert import DONE_CYCLE, command, conversions, ready_cycles, releases
+from .waves import WaveError
 
 
 def restart_figures(waves, period, reference):
@@ -37,13 +37,7 @@ def restart_figures(waves, period, reference):
 
 
 def main(argv=None):
-    options = arguments(argv, "restart", counted=False)
-    try:
-        report(restart_figures(Waves.read(options.table), options.period, options.reference))
-    except WaveError as error:
-        print(f"restart: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command(argv, "restart", lambda waves, options: restart_figures(waves, options.period, options.reference))
 
 
 if __name__ == "__main__":
