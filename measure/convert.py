@@ -9,7 +9,6 @@ from .waves import WaveError, Waves, code_from_bits, ideal_code
 OUTPUT_BITS = [f"dout{bit}" for bit in range(9, -1, -1)]
 TRIM_BITS = [f"trim{bit}" for bit in range(5, -1, -1)]
 DECISION_CYCLES = 10
-CONVERSION_CYCLES = 16
 DONE_CYCLE = 13
 
 
