@@ -4,8 +4,8 @@ import pytest
 from measure.convert import convert_figures, conversions
 from measure.waves import WaveError, Waves
 
-PERIOD = 125e-9
-VDD = 1.2
+from synthetic import PERIOD, VDD, add_conversions
+
 REFERENCE = 0.9
 
 
@@ -19,22 +19,8 @@ def synthetic(codes, outputs, release=1e-6, ready_cycles=54.5, dips=None):
     ready = release + ready_cycles * PERIOD
     columns["ready"] = np.where(time >= ready, VDD, 0.0)
     start = ready + PERIOD / 2
-    done = np.zeros_like(time)
-    bits = np.zeros((10, time.size))
-    inps, inns = np.full_like(time, 0.45), np.full_like(time, 0.45)
-    for number, (code, output) in enumerate(zip(codes, outputs)):
-        begin = start + 16 * PERIOD * number
-        differential = REFERENCE * (code - 511) / 512
-        window = (time >= begin - 8 * PERIOD) & (time < begin + 8 * PERIOD)
-        inps[window], inns[window] = 0.45 + differential / 2, 0.45 - differential / 2
-        pulse = (time >= begin + 13 * PERIOD) & (time < begin + 14 * PERIOD)
-        done[pulse] = VDD
-        held = (time >= begin + 13 * PERIOD) & (time < begin + 29 * PERIOD)
-        for bit in range(10):
-            bits[9 - bit, held] = VDD * ((output >> bit) & 1)
-    columns["done"], columns["inps"], columns["inns"] = done, inps, inns
-    for bit in range(10):
-        columns[f"dout{9 - bit}"] = bits[bit]
+    starts = [start + 16 * PERIOD * number for number in range(len(codes))]
+    add_conversions(columns, starts, [REFERENCE * (code - 511) / 512 for code in codes], outputs)
     for bit in range(6):
         columns[f"trim{bit}"] = np.full_like(time, VDD * (bit in (0, 5)))
     dips = dips or {}

@@ -5,8 +5,8 @@ from measure.convert import main as convert_main
 from measure.restart import restart_figures
 from measure.waves import WaveError, Waves
 
-PERIOD = 125e-9
-VDD = 1.2
+from synthetic import PERIOD, VDD, add_conversions
+
 REFERENCE = 0.9
 
 
@@ -26,19 +26,7 @@ def restart_run(outputs=(1023, 0, 639), second_release_cycles=4, ready_again=54.
     columns["ready"] = np.where(ready, VDD, 0.0)
     inputs = [0.92, -0.92, REFERENCE * (639 - 511) / 512]
     starts = [first_start, first_start + 16 * PERIOD, last_start]
-    done = np.zeros_like(time)
-    bits = np.zeros((10, time.size))
-    inps, inns = np.full_like(time, 0.45), np.full_like(time, 0.45)
-    for begin, differential, output in zip(starts, inputs, outputs):
-        window = (time >= begin - 8 * PERIOD) & (time < begin + 8 * PERIOD)
-        inps[window], inns[window] = 0.45 + differential / 2, 0.45 - differential / 2
-        done[(time >= begin + 13 * PERIOD) & (time < begin + 14 * PERIOD)] = VDD
-        held = (time >= begin + 13 * PERIOD) & (time < begin + 29 * PERIOD)
-        for bit in range(10):
-            bits[9 - bit, held] = VDD * ((output >> bit) & 1)
-    columns["done"], columns["inps"], columns["inns"] = done, inps, inns
-    for bit in range(10):
-        columns[f"dout{9 - bit}"] = bits[bit]
+    add_conversions(columns, starts, inputs, outputs)
     return Waves(columns)
 
 
