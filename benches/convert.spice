@@ -1,5 +1,6 @@
 kawa-sar convert: whole converter from a supply ramp, calibration, four dc inputs
 .include spice/sar_logic.spice
+.include spice/frontend.spice
 .include spice/kawa_sar_core.spice
 .include benches/macro_pins.spice
 
@@ -26,6 +27,10 @@ vrstn rstns 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 .tran 0.5n {t_stop} 0 2n uic
 
 .control
+* reltol 1e-5 carries the latch through decisions near its trip point (fast_cold stopped at 1e-4),
+* and xtrtol keeps the truncation tolerance at 7, which ngspice cuts to 1 with xspice devices
+set xtrtol=7
+option reltol=1e-5
 * one input device's threshold raised 30 mV, the side that needs a trim code above mid-scale,
 * so the run shows the logic and the core's trim wiring removing an offset
 let delvto_drawn = @n.xcore.xcmp.xinn.nsg13_lv_pmos[delvto]

@@ -1,5 +1,6 @@
 kawa-sar restart: inputs beyond full scale, then reset in the middle of a conversion and a fresh calibration
 .include spice/sar_logic.spice
+.include spice/frontend.spice
 .include spice/kawa_sar_core.spice
 .include benches/macro_pins.spice
 
@@ -23,6 +24,10 @@ vrstn rstns 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd} {t_reset} {vdd} {t_
 .tran 0.5n {t_stop} 0 2n uic
 
 .control
+* reltol 1e-5 carries the latch through decisions near its trip point (fast_cold stopped at 1e-4),
+* and xtrtol keeps the truncation tolerance at 7, which ngspice cuts to 1 with xspice devices
+set xtrtol=7
+option reltol=1e-5
 run
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,5 @@
 settle: full-scale step through the samplers onto the dac, then hold and the first trial
+.include spice/frontend.spice
 
 * supplies and references
 vsupply supply 0 {vdd}
@@ -48,79 +49,28 @@ xbuffer_n1 bitn1 nl_in vdd 0 sg13g2_buf_1
 xbuffer_n0 bitn0 nl_in vdd 0 sg13g2_buf_1
 xbuffer_clkb clkb vdd vdd 0 sg13g2_buf_1
 
-* p side
-xsp vinp botp10 botp9 botp8 botp7 botp6 botp5 top_mp top_lp track rst_top vrst vdd 0 sampler
-xdp9 bitp9 track botp9 vref vdd 0 driver
-xdp8 bitp8 track botp8 vref vdd 0 driver
-xdp7 bitp7 track botp7 vref vdd 0 driver
-xdp6 bitp6 track botp6 vref vdd 0 driver
-xdp5 bitp5 track botp5 vref vdd 0 driver
-xdp4 bitp4 0 botp4 vref vdd 0 driver
-xdp3 bitp3 0 botp3 vref vdd 0 driver
-xdp2 bitp2 0 botp2 vref vdd 0 driver
-xdp1 bitp1 0 botp1 vref vdd 0 driver
-xdp0 bitp0 0 botp0 vref vdd 0 driver
-xdps 0 track botp10 vref vdd 0 driver
+* samplers, drivers and dac
+xfe vinp vinn top_mp top_lp top_mn top_ln track rst_top
++ bitp9 bitp8 bitp7 bitp6 bitp5 bitp4 bitp3 bitp2 bitp1 bitp0
++ bitn9 bitn8 bitn7 bitn6 bitn5 bitn4 bitn3 bitn2 bitn1 bitn0
++ vref vrst vrst vdd 0 frontend
 
-* n side
-xsn vinn botn10 botn9 botn8 botn7 botn6 botn5 top_mn top_ln track rst_top vrst vdd 0 sampler
-xdn9 bitn9 track botn9 vref vdd 0 driver
-xdn8 bitn8 track botn8 vref vdd 0 driver
-xdn7 bitn7 track botn7 vref vdd 0 driver
-xdn6 bitn6 track botn6 vref vdd 0 driver
-xdn5 bitn5 track botn5 vref vdd 0 driver
-xdn4 bitn4 0 botn4 vref vdd 0 driver
-xdn3 bitn3 0 botn3 vref vdd 0 driver
-xdn2 bitn2 0 botn2 vref vdd 0 driver
-xdn1 bitn1 0 botn1 vref vdd 0 driver
-xdn0 bitn0 0 botn0 vref vdd 0 driver
-xdns 0 track botn10 vref vdd 0 driver
-
-* dac and the comparator it drives, held in reset
-xdac top_mp top_lp top_mn top_ln botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 0 cdac
+* the comparator that the dac drives, held in reset
 xcomparator top_mp top_mn clkb outp outn di_p di_n vdd 0 comparator
 
 * estimated wire loads
 cw_inp vinp 0 15f $ input pin to sampler, 100 um of metal3 at 0.15 fF/um
 cw_inn vinn 0 15f $ input pin to sampler, 100 um of metal3 at 0.15 fF/um
-cw_mp top_mp 0 10f $ top_mp to comparator, 60 um of metal2
-cw_mn top_mn 0 10f $ top_mn to comparator, 60 um of metal2
-cw_lp top_lp 0 5f $ top_lp bus over the lsb array
-cw_ln top_ln 0 5f $ top_ln bus over the lsb array
-cw_bp0 botp0 0 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bp1 botp1 0 3f
-cw_bp2 botp2 0 3f
-cw_bp3 botp3 0 3f
-cw_bp4 botp4 0 3f
-cw_bp5 botp5 0 3f
-cw_bp6 botp6 0 3f
-cw_bp7 botp7 0 3f
-cw_bp8 botp8 0 3f
-cw_bp9 botp9 0 3f
-cw_bp10 botp10 0 3f
-cw_bn0 botn0 0 3f
-cw_bn1 botn1 0 3f
-cw_bn2 botn2 0 3f
-cw_bn3 botn3 0 3f
-cw_bn4 botn4 0 3f
-cw_bn5 botn5 0 3f
-cw_bn6 botn6 0 3f
-cw_bn7 botn7 0 3f
-cw_bn8 botn8 0 3f
-cw_bn9 botn9 0 3f
-cw_bn10 botn10 0 3f
-cw_track track 0 20f $ track to both samplers and 12 drivers, 130 um
-cw_rst rst_top 0 10f $ rst_top to both samplers, 60 um
 
 .tran 0.2n 675n
-.save v(xdp9.up_bar) v(xdn9.down) v(vinp) v(vinn) v(inp_in) v(inn_in) v(vdd) v(vref) v(vrst) v(track) v(rst_top)
+.save v(xfe.xdp9.up_bar) v(xfe.xdn9.down) v(vinp) v(vinn) v(inp_in) v(inn_in) v(vdd) v(vref) v(vrst) v(track) v(rst_top)
 .save v(top_mp) v(top_mn) v(top_lp) v(top_ln)
-.save v(botp10) v(botp9) v(botp8) v(botp7) v(botp6) v(botp5)
-.save v(botn10) v(botn9) v(botn8) v(botn7) v(botn6) v(botn5)
-.save v(xsp.boot_bottom) v(xsp.boot_gate) v(xsp.boot_top) v(xsp.cascode) v(xsp.gate_m) v(xsp.hold_4)
-.save v(xsp.hold_last) v(xsp.hold_late) v(xsp.kick) v(xsp.low_rail) v(xsp.pass_gate) v(xsp.pulse)
-.save v(xsp.pulse_mid) v(xsp.reset_bar) v(xsp.reset_gate) v(xsp.reset_late) v(xsp.reset_mid) v(xsp.track_1)
-.save v(xsp.track_2) v(xsp.track_3) v(xsp.track_5) v(xsp.track_late) v(xsp.track_later)
+.save v(xfe.botp10) v(xfe.botp9) v(xfe.botp8) v(xfe.botp7) v(xfe.botp6) v(xfe.botp5)
+.save v(xfe.botn10) v(xfe.botn9) v(xfe.botn8) v(xfe.botn7) v(xfe.botn6) v(xfe.botn5)
+.save v(xfe.xsp.boot_bottom) v(xfe.xsp.boot_gate) v(xfe.xsp.boot_top) v(xfe.xsp.cascode) v(xfe.xsp.gate_m) v(xfe.xsp.hold_4)
+.save v(xfe.xsp.hold_last) v(xfe.xsp.hold_late) v(xfe.xsp.kick) v(xfe.xsp.low_rail) v(xfe.xsp.pass_gate) v(xfe.xsp.pulse)
+.save v(xfe.xsp.pulse_mid) v(xfe.xsp.reset_bar) v(xfe.xsp.reset_gate) v(xfe.xsp.reset_late) v(xfe.xsp.reset_mid) v(xfe.xsp.track_1)
+.save v(xfe.xsp.track_2) v(xfe.xsp.track_3) v(xfe.xsp.track_5) v(xfe.xsp.track_late) v(xfe.xsp.track_later)
 
 .control
 run
@@ -134,8 +84,8 @@ run
 * top plates after the first trial would carry the same charge, but through a gain
 * that depends on the top_m parasitic: 1% of it is 5 LSB there, against 0.01 LSB
 * here, where both top plates sit at vrst.
-let bottom_p = (16*v(botp9) + 8*v(botp8) + 4*v(botp7) + 2*v(botp6) + v(botp5) + v(botp10))/32
-let bottom_n = (16*v(botn9) + 8*v(botn8) + 4*v(botn7) + 2*v(botn6) + v(botn5) + v(botn10))/32
+let bottom_p = (16*v(xfe.botp9) + 8*v(xfe.botp8) + 4*v(xfe.botp7) + 2*v(xfe.botp6) + v(xfe.botp5) + v(xfe.botp10))/32
+let bottom_n = (16*v(xfe.botn9) + 8*v(xfe.botn8) + 4*v(xfe.botn7) + 2*v(xfe.botn6) + v(xfe.botn5) + v(xfe.botn10))/32
 let charge_p = bottom_p - 1.06*v(top_mp) + 0.031*v(top_lp)
 let charge_n = bottom_n - 1.06*v(top_mn) + 0.031*v(top_ln)
 let sampled = charge_p - charge_n - (v(inp_in) - v(inn_in))
@@ -143,7 +93,7 @@ meas tran early_v find sampled at=70n
 meas tran late_v find sampled at=80n
 meas tran final_v find sampled at=420n
 let track_tau_ns = 10/ln(abs((early_v - final_v)/(late_v - final_v)))
-meas tran open_time when v(xsp.hold_late)=0.6 rise=1
+meas tran open_time when v(xfe.xsp.hold_late)=0.6 rise=1
 meas tran sampled_v find sampled at=open_time
 let error_lsb = abs(sampled_v)/1.758e-3
 
@@ -158,8 +108,8 @@ let residue_lsb = abs(top_final/gain)/1.758e-3
 
 * margin from the p sampling gate falling through 0.2 V to the first driver
 * turning on
-meas tran switches_open when v(xsp.boot_gate)=0.2 fall=last
-meas tran drivers_on when v(xdp9.up_bar)=0.6 fall=last
+meas tran switches_open when v(xfe.xsp.boot_gate)=0.2 fall=last
+meas tran drivers_on when v(xfe.xdp9.up_bar)=0.6 fall=last
 let driver_margin_ns = (drivers_on - switches_open)*1e9
 
 * worst device voltages of the p sampler, whose plates start at 0 V under a rising
@@ -169,136 +119,136 @@ let window = time lt 550e-9
 let sampler_vgs_max_v = 0
 let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(rst_top)-v(vdd))*window))
 let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(rst_top))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.reset_bar)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.reset_bar))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.reset_gate)-v(vrst))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.gate_m)-v(vrst))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.reset_gate)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.reset_gate))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.reset_late))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.reset_late)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.reset_late)-v(xsp.pulse_mid))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.reset_mid))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.pulse)-v(xsp.low_rail))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.gate_m)-v(xsp.low_rail))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_bar)-v(vdd))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_bar))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_gate)-v(vrst))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.gate_m)-v(vrst))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_gate)-v(vdd))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_gate))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_late))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_late)-v(vdd))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_late)-v(xfe.xsp.pulse_mid))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_mid))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.pulse)-v(xfe.xsp.low_rail))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.gate_m)-v(xfe.xsp.low_rail))*window))
 let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(track)-v(vdd))*window))
 let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(track))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.track_1))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.track_1)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.track_2))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.track_2)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.track_3))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.track_3)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.track_late)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.track_late))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.hold_late)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.hold_late))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.track_later)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.track_later))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.hold_4))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.hold_4)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.track_5))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.track_5)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.boot_gate)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.pass_gate)-v(xsp.boot_gate))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.track_later)-v(xsp.boot_bottom))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.boot_gate)-v(xsp.boot_bottom))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.boot_gate)-v(vinp))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xsp.hold_last))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(vdd)-v(xsp.cascode))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_1))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_1)-v(vdd))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_2))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_2)-v(vdd))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_3))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_3)-v(vdd))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_late)-v(vdd))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_late))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.hold_late)-v(vdd))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.hold_late))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_later)-v(vdd))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_later))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.hold_4))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.hold_4)-v(vdd))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_5))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_5)-v(vdd))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(vdd))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.pass_gate)-v(xfe.xsp.boot_gate))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_later)-v(xfe.xsp.boot_bottom))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.xsp.boot_bottom))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(vinp))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.hold_last))*window))
+let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(vdd)-v(xfe.xsp.cascode))*window))
 let sampler_vgd_max_v = 0
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(rst_top)-v(xsp.reset_bar))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.reset_bar)-v(xsp.reset_gate))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.reset_gate)-v(top_lp))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.gate_m)-v(top_mp))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.reset_gate)-v(xsp.reset_late))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.reset_late))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.reset_late)-v(xsp.kick))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(rst_top)-v(xsp.pulse_mid))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.reset_late)-v(xsp.pulse))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(rst_top)-v(xsp.pulse))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.reset_bar)-v(xsp.reset_mid))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.gate_m))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.pulse)-v(xsp.gate_m))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(track)-v(xsp.track_1))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.track_1))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.track_1)-v(xsp.track_2))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.track_2))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.track_2)-v(xsp.track_3))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.track_3))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.track_3)-v(xsp.track_late))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.track_late)-v(xsp.hold_late))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.hold_late)-v(xsp.track_later))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.track_later)-v(xsp.hold_4))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.hold_4))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.hold_4)-v(xsp.track_5))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.track_5))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.track_5)-v(xsp.hold_last))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.boot_gate)-v(xsp.boot_top))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.pass_gate)-v(xsp.boot_top))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.track_later)-v(xsp.pass_gate))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.boot_gate)-v(xsp.pass_gate))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.boot_gate)-v(xsp.boot_bottom))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.hold_last)-v(xsp.boot_bottom))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(vdd)-v(xsp.boot_gate))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.hold_late)-v(xsp.cascode))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.boot_gate)-v(botp9))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.boot_gate)-v(botp8))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.boot_gate)-v(botp7))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.boot_gate)-v(botp6))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.boot_gate)-v(botp5))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xsp.boot_gate)-v(botp10))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(rst_top)-v(xfe.xsp.reset_bar))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_bar)-v(xfe.xsp.reset_gate))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_gate)-v(top_lp))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.gate_m)-v(top_mp))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_gate)-v(xfe.xsp.reset_late))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_late))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_late)-v(xfe.xsp.kick))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(rst_top)-v(xfe.xsp.pulse_mid))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_late)-v(xfe.xsp.pulse))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(rst_top)-v(xfe.xsp.pulse))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_bar)-v(xfe.xsp.reset_mid))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.gate_m))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.pulse)-v(xfe.xsp.gate_m))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(track)-v(xfe.xsp.track_1))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_1))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_1)-v(xfe.xsp.track_2))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_2))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_2)-v(xfe.xsp.track_3))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_3))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_3)-v(xfe.xsp.track_late))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_late)-v(xfe.xsp.hold_late))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.hold_late)-v(xfe.xsp.track_later))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_later)-v(xfe.xsp.hold_4))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.hold_4))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.hold_4)-v(xfe.xsp.track_5))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_5))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_5)-v(xfe.xsp.hold_last))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.xsp.boot_top))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.pass_gate)-v(xfe.xsp.boot_top))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_later)-v(xfe.xsp.pass_gate))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.xsp.pass_gate))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.xsp.boot_bottom))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.hold_last)-v(xfe.xsp.boot_bottom))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(vdd)-v(xfe.xsp.boot_gate))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.hold_late)-v(xfe.xsp.cascode))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.botp9))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.botp8))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.botp7))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.botp6))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.botp5))*window))
+let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.botp10))*window))
 let sampler_vds_max_v = 0
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.reset_bar)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.reset_bar))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.reset_gate)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.reset_gate))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_bar)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_bar))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_gate)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_gate))*window))
 let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(top_lp)-v(vrst))*window))
 let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(top_mp)-v(vrst))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.reset_late)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.reset_late))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.kick)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.kick))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.pulse_mid)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.pulse)-v(xsp.pulse_mid))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.pulse))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.reset_mid)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.gate_m)-v(xsp.reset_mid))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.gate_m)-v(xsp.low_rail))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.low_rail))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.track_1)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.track_1))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.track_2)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.track_2))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.track_3)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.track_3))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.track_late)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.track_late))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.hold_late)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.hold_late))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.track_later)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.track_later))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.hold_4)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.hold_4))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.track_5)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.track_5))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.hold_last)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.hold_last))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.boot_top)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.boot_top)-v(xsp.boot_gate))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.pass_gate)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.pass_gate)-v(xsp.boot_bottom))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.boot_bottom)-v(vinp))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.boot_bottom))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.boot_gate)-v(xsp.cascode))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.cascode)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xsp.cascode))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(botp9)-v(vinp))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(botp8)-v(vinp))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(botp7)-v(vinp))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(botp6)-v(vinp))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(botp5)-v(vinp))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(botp10)-v(vinp))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_late)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_late))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.kick)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.kick))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.pulse_mid)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.pulse)-v(xfe.xsp.pulse_mid))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.pulse))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_mid)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.gate_m)-v(xfe.xsp.reset_mid))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.gate_m)-v(xfe.xsp.low_rail))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.low_rail))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_1)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_1))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_2)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_2))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_3)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_3))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_late)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_late))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.hold_late)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.hold_late))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_later)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_later))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.hold_4)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.hold_4))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_5)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_5))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.hold_last)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.hold_last))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.boot_top)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.boot_top)-v(xfe.xsp.boot_gate))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.pass_gate)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.pass_gate)-v(xfe.xsp.boot_bottom))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.boot_bottom)-v(vinp))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.boot_bottom))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.xsp.cascode))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.cascode)-v(vdd))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.cascode))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.botp9)-v(vinp))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.botp8)-v(vinp))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.botp7)-v(vinp))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.botp6)-v(vinp))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.botp5)-v(vinp))*window))
+let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.botp10)-v(vinp))*window))
 
 print error_lsb residue_lsb track_tau_ns driver_margin_ns
 print sampler_vgs_max_v sampler_vgd_max_v sampler_vds_max_v
