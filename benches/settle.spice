@@ -63,14 +63,19 @@ cw_inp vinp 0 15f $ input pin to sampler, 100 um of metal3 at 0.15 fF/um
 cw_inn vinn 0 15f $ input pin to sampler, 100 um of metal3 at 0.15 fF/um
 
 .tran 0.2n 675n
-.save v(xfe.xdp9.up_bar) v(xfe.xdn9.down) v(vinp) v(vinn) v(inp_in) v(inn_in) v(vdd) v(vref) v(vrst) v(track) v(rst_top)
-.save v(top_mp) v(top_mn) v(top_lp) v(top_ln)
-.save v(xfe.botp10) v(xfe.botp9) v(xfe.botp8) v(xfe.botp7) v(xfe.botp6) v(xfe.botp5)
-.save v(xfe.botn10) v(xfe.botn9) v(xfe.botn8) v(xfe.botn7) v(xfe.botn6) v(xfe.botn5)
-.save v(xfe.xsp.boot_bottom) v(xfe.xsp.boot_gate) v(xfe.xsp.boot_top) v(xfe.xsp.cascode) v(xfe.xsp.gate_m) v(xfe.xsp.hold_4)
-.save v(xfe.xsp.hold_last) v(xfe.xsp.hold_late) v(xfe.xsp.kick) v(xfe.xsp.low_rail) v(xfe.xsp.pass_gate) v(xfe.xsp.pulse)
-.save v(xfe.xsp.pulse_mid) v(xfe.xsp.reset_bar) v(xfe.xsp.reset_gate) v(xfe.xsp.reset_late) v(xfe.xsp.reset_mid) v(xfe.xsp.track_1)
-.save v(xfe.xsp.track_2) v(xfe.xsp.track_3) v(xfe.xsp.track_5) v(xfe.xsp.track_late) v(xfe.xsp.track_later)
+.save v(inn_in) v(inp_in) v(rst_top) v(top_ln) v(top_lp) v(top_mn) v(top_mp) v(track) v(vdd) v(vinn) v(vinp)
++ v(vref) v(vrst) v(xfe.botn10) v(xfe.botn5) v(xfe.botn6) v(xfe.botn7) v(xfe.botn8) v(xfe.botn9) v(xfe.botp10)
++ v(xfe.botp5) v(xfe.botp6) v(xfe.botp7) v(xfe.botp8) v(xfe.botp9) v(xfe.xdn9.down) v(xfe.xdp9.up_bar)
++ v(xfe.xsn.boot_bottom) v(xfe.xsn.boot_gate) v(xfe.xsn.boot_top) v(xfe.xsn.cascode) v(xfe.xsn.gate_m)
++ v(xfe.xsn.hold_4) v(xfe.xsn.hold_last) v(xfe.xsn.hold_late) v(xfe.xsn.kick) v(xfe.xsn.low_rail)
++ v(xfe.xsn.pass_gate) v(xfe.xsn.pulse) v(xfe.xsn.pulse_mid) v(xfe.xsn.reset_bar) v(xfe.xsn.reset_gate)
++ v(xfe.xsn.reset_l) v(xfe.xsn.reset_late) v(xfe.xsn.reset_mid) v(xfe.xsn.track_1) v(xfe.xsn.track_2)
++ v(xfe.xsn.track_3) v(xfe.xsn.track_5) v(xfe.xsn.track_late) v(xfe.xsn.track_later) v(xfe.xsp.boot_bottom)
++ v(xfe.xsp.boot_gate) v(xfe.xsp.boot_top) v(xfe.xsp.cascode) v(xfe.xsp.gate_m) v(xfe.xsp.hold_4)
++ v(xfe.xsp.hold_last) v(xfe.xsp.hold_late) v(xfe.xsp.kick) v(xfe.xsp.low_rail) v(xfe.xsp.pass_gate)
++ v(xfe.xsp.pulse) v(xfe.xsp.pulse_mid) v(xfe.xsp.reset_bar) v(xfe.xsp.reset_gate) v(xfe.xsp.reset_l)
++ v(xfe.xsp.reset_late) v(xfe.xsp.reset_mid) v(xfe.xsp.track_1) v(xfe.xsp.track_2) v(xfe.xsp.track_3)
++ v(xfe.xsp.track_5) v(xfe.xsp.track_late) v(xfe.xsp.track_later)
 
 .control
 run
@@ -112,145 +117,12 @@ meas tran switches_open when v(xfe.xsp.boot_gate)=0.2 fall=last
 meas tran drivers_on when v(xfe.xdp9.up_bar)=0.6 fall=last
 let driver_margin_ns = (drivers_on - switches_open)*1e9
 
-* worst device voltages of the p sampler, whose plates start at 0 V under a rising
-* input. the final-code step drives nine bits at once, which the logic never does,
-* so the window ends with the first trial.
-let window = time lt 550e-9
-let sampler_vgs_max_v = 0
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(rst_top)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(rst_top))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_bar)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_bar))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_gate)-v(vrst))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.gate_m)-v(vrst))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_gate)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_gate))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_late))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_late)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_late)-v(xfe.xsp.pulse_mid))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.reset_mid))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.pulse)-v(xfe.xsp.low_rail))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.gate_m)-v(xfe.xsp.low_rail))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(track)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(track))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_1))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_1)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_2))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_2)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_3))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_3)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_late)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_late))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.hold_late)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.hold_late))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_later)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_later))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.hold_4))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.hold_4)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_5))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_5)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(vdd))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.pass_gate)-v(xfe.xsp.boot_gate))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.track_later)-v(xfe.xsp.boot_bottom))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.xsp.boot_bottom))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(vinp))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(xfe.xsp.hold_last))*window))
-let sampler_vgs_max_v = max(sampler_vgs_max_v, vecmax(abs(v(vdd)-v(xfe.xsp.cascode))*window))
-let sampler_vgd_max_v = 0
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(rst_top)-v(xfe.xsp.reset_bar))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_bar)-v(xfe.xsp.reset_gate))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_gate)-v(top_lp))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.gate_m)-v(top_mp))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_gate)-v(xfe.xsp.reset_late))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_late))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_late)-v(xfe.xsp.kick))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(rst_top)-v(xfe.xsp.pulse_mid))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_late)-v(xfe.xsp.pulse))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(rst_top)-v(xfe.xsp.pulse))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.reset_bar)-v(xfe.xsp.reset_mid))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.gate_m))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.pulse)-v(xfe.xsp.gate_m))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(track)-v(xfe.xsp.track_1))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_1))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_1)-v(xfe.xsp.track_2))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_2))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_2)-v(xfe.xsp.track_3))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_3))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_3)-v(xfe.xsp.track_late))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_late)-v(xfe.xsp.hold_late))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.hold_late)-v(xfe.xsp.track_later))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_later)-v(xfe.xsp.hold_4))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.hold_4))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.hold_4)-v(xfe.xsp.track_5))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_5))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_5)-v(xfe.xsp.hold_last))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.xsp.boot_top))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.pass_gate)-v(xfe.xsp.boot_top))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.track_later)-v(xfe.xsp.pass_gate))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.xsp.pass_gate))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.xsp.boot_bottom))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.hold_last)-v(xfe.xsp.boot_bottom))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(vdd)-v(xfe.xsp.boot_gate))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.hold_late)-v(xfe.xsp.cascode))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.botp9))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.botp8))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.botp7))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.botp6))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.botp5))*window))
-let sampler_vgd_max_v = max(sampler_vgd_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.botp10))*window))
-let sampler_vds_max_v = 0
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_bar)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_bar))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_gate)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_gate))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(top_lp)-v(vrst))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(top_mp)-v(vrst))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_late)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_late))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.kick)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.kick))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.pulse_mid)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.pulse)-v(xfe.xsp.pulse_mid))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.pulse))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.reset_mid)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.gate_m)-v(xfe.xsp.reset_mid))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.gate_m)-v(xfe.xsp.low_rail))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.low_rail))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_1)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_1))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_2)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_2))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_3)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_3))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_late)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_late))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.hold_late)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.hold_late))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_later)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_later))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.hold_4)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.hold_4))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_5)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.track_5))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.hold_last)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.hold_last))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.boot_top)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.boot_top)-v(xfe.xsp.boot_gate))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.pass_gate)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.pass_gate)-v(xfe.xsp.boot_bottom))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.boot_bottom)-v(vinp))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.boot_bottom))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.boot_gate)-v(xfe.xsp.cascode))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.cascode)-v(vdd))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.xsp.cascode))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.botp9)-v(vinp))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.botp8)-v(vinp))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.botp7)-v(vinp))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.botp6)-v(vinp))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.botp5)-v(vinp))*window))
-let sampler_vds_max_v = max(sampler_vds_max_v, vecmax(abs(v(xfe.botp10)-v(vinp))*window))
-
 print error_lsb residue_lsb track_tau_ns driver_margin_ns
-print sampler_vgs_max_v sampler_vgd_max_v sampler_vds_max_v
+
+* device voltages of both samplers for the stress measure
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt all
+rusage cputime
 .endc
 .end
