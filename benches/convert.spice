@@ -39,6 +39,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata convert.txt all
-rusage cputime
+rusage time totalcputime accept rejected
 .endc
 .end

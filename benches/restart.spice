@@ -32,6 +32,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata restart.txt all
-rusage cputime
+rusage time totalcputime accept rejected
 .endc
 .end

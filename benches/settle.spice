@@ -123,6 +123,6 @@ print error_lsb residue_lsb track_tau_ns driver_margin_ns
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt all
-rusage cputime
+rusage time totalcputime accept rejected
 .endc
 .end

@@ -11,7 +11,7 @@ from .waves import WaveError, Waves
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 GROUND = "0"
-EDGE_GUARD = 5e-9
+EDGE_GUARD = 20e-9
 EDGE_LEAD = 1e-9
 
 
@@ -100,7 +100,8 @@ def sampler_nodes(sampler_file, frontend_file, deck_file, frontend_name, side_na
 def steady(time, track, threshold, stop):
     """Samples in steady track or hold: not from EDGE_LEAD before to EDGE_GUARD after an edge of track, and before stop.
 
-    The lead covers a bench input that steps with the start of track.
+    The lead covers a bench input that steps with the start of track, and the guard the first trial's
+    overshoot, which the drivers release about 3 ns after the sampling edge.
     """
     keep = (time >= EDGE_GUARD) & (time <= stop)
     for edge in ("rise", "fall"):

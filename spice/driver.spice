@@ -12,8 +12,8 @@ xmue up_1 enable vss vss sg13_lv_nmos w=0.45u l=0.5u
 * pull-down gate = nor(bit, disable)
 * the long pmos stack turns the nmos on 3 to 4 ns after the pmos has turned off, so on a
 * trial the plates going up lead, which limits how far top_m undershoots
-xmda down_1 bit vdd vdd sg13_lv_pmos w=0.3u l=1u
-xmdb down disable down_1 vdd sg13_lv_pmos w=0.3u l=1u
+xmda down_1 bit vdd vdd sg13_lv_pmos w=0.15u l=2u
+xmdb down disable down_1 vdd sg13_lv_pmos w=0.15u l=2u
 xmdd down bit vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmde down disable vss vss sg13_lv_nmos w=0.3u l=0.13u
 
