@@ -1,9 +1,9 @@
 NGSPICE ?= ngspice
 BUILD   := build
 
-.PHONY: all logic setup test convert restart clean
+.PHONY: all logic layout layout-png setup test convert restart clean
 
-all: logic
+all: logic layout
 
 logic: $(BUILD)/sar_logic_cosim.so
 
@@ -13,6 +13,14 @@ $(BUILD)/sar_logic_cosim.so: rtl/sar_logic_cosim.v rtl/sar_logic.sv
 	mkdir -p $(BUILD)/vlnggen
 	cd $(BUILD)/vlnggen && $(NGSPICE) vlnggen -- --x-initial-edge $(abspath rtl/sar_logic_cosim.v) $(abspath rtl/sar_logic.sv)
 	mv $(BUILD)/vlnggen/sar_logic_cosim.so $@
+
+layout: $(BUILD)/layout/cdac.gds
+
+$(BUILD)/layout/cdac.gds: layout/cdac.py spice/cdac.spice
+	python3 layout/cdac.py --output $@
+
+layout-png: $(BUILD)/layout/cdac.gds
+	$${PYTHON_EXE:-python3} layout/cdac_png.py $< doc/cdac_layout.png
 
 setup:
 	python3 -m pip install -q -r requirements.txt

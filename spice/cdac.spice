@@ -4,8 +4,12 @@
 * unit 6.7 x 6.7 um: 68.4 fF, sigma 0.15% from 1%/sqrt(um2)
 .param unit_side=6.7u
 
-* bridge (31 Cu + CpL)/31 with CpL = 6 fF estimated (5 fF wiring, 1 fF reset junction): 68.6 fF
-.param bridge_side=6.71u
+* bridge (31 Cu + CpL)/31, drawn at this size by layout/cdac.py. CpL comes from the
+* extracted layout (signoff extract signoff/cdac.toml cdac): 41.1 fF of top_lp wiring
+* (33.9 fF to vss, 7.1 fF to substrate) plus about 1 fF of reset-switch junction, and
+* top_lp couples 0.35 fF to top_mp beside the bridge. 6.77 um from these figures read
+* +0.07 LSB on the cdac_bridge bench at typ, so the side was set 10 nm smaller: 69.6 fF.
+.param bridge_side=6.76u
 
 * p side msb array on top_mp, bridge bottom plate on top_mp
 xcp9_0 top_mp botp9 cap_cmim w={unit_side} l={unit_side}
@@ -143,7 +147,7 @@ xcn1_0 top_ln botn1 cap_cmim w={unit_side} l={unit_side}
 xcn1_1 top_ln botn1 cap_cmim w={unit_side} l={unit_side}
 xcn0_0 top_ln botn0 cap_cmim w={unit_side} l={unit_side}
 
-* dummy ring around the 10 x 13 array of units and bridges
+* dummy ring around the 8 x 16 array of units and bridges
 xd0 vss vss cap_cmim w={unit_side} l={unit_side}
 xd1 vss vss cap_cmim w={unit_side} l={unit_side}
 xd2 vss vss cap_cmim w={unit_side} l={unit_side}
@@ -194,4 +198,6 @@ xd46 vss vss cap_cmim w={unit_side} l={unit_side}
 xd47 vss vss cap_cmim w={unit_side} l={unit_side}
 xd48 vss vss cap_cmim w={unit_side} l={unit_side}
 xd49 vss vss cap_cmim w={unit_side} l={unit_side}
+xd50 vss vss cap_cmim w={unit_side} l={unit_side}
+xd51 vss vss cap_cmim w={unit_side} l={unit_side}
 .ends cdac
