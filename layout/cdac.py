@@ -125,7 +125,7 @@ def mim_device(drawing, x0, y0, width, length):
                  centre + STRIP / 2, y0 + ys[-1] + VMIM_SIZE + TOPVIA1_TM1_ENCLOSURE)
 
 
-def top_plate_patch(x0, y0):
+def strip_edges(x0):
     return x0 + UNIT / 2 - STRIP / 2, x0 + UNIT / 2 + STRIP / 2
 
 
@@ -240,16 +240,16 @@ def draw_side(drawing, side, bridge_side, origins):
 
     # top-plate strips over each column, m down to its bus and l up to its bus
     for column in range(HALF_COLUMNS):
-        low, high = top_plate_patch(origins[column + 1], 0)
+        low, high = strip_edges(origins[column + 1])
         if column in M_COLUMNS:
             drawing.rect(TOPMETAL1, low, m_bus[1], high, strip_top)
         else:
             drawing.rect(TOPMETAL1, low, 0.2, high, l_bus[1])
-    m_start = top_plate_patch(origins[M_COLUMNS[0] + 1], 0)[0]
+    m_start = strip_edges(origins[M_COLUMNS[0] + 1])[0]
     m_end = origins[BRIDGE_COLUMN + 1] + UNIT / 2 + 1.5
     drawing.rect(TOPMETAL1, m_start, m_bus[0], m_end, m_bus[1])
-    l_start = top_plate_patch(origins[1], 0)[0]
-    l_end = top_plate_patch(origins[HALF_COLUMNS], 0)[1]
+    l_start = strip_edges(origins[1])[0]
+    l_end = strip_edges(origins[HALF_COLUMNS])[1]
     drawing.rect(TOPMETAL1, l_start, l_bus[0], l_end, l_bus[1])
     drawing.pin(TOPMETAL1, f"top_m{side}", m_start, m_bus[0], m_start + 1.8, m_bus[1])
     drawing.pin(TOPMETAL1, f"top_l{side}", l_start, l_bus[0], l_start + 1.8, l_bus[1])
@@ -300,7 +300,7 @@ def build(bridge_side, output):
         x0 = origins[column]
         for row in range(ROWS):
             dummy(ring, x0, row * PITCH_Y)
-        low, high = top_plate_patch(x0, 0)
+        low, high = strip_edges(x0)
         ring.rect(TOPMETAL1, low, extents[column][0][0], high, extents[column][1][1])
 
     # grounded metal5 between every pair of plates and under both buses, so the
