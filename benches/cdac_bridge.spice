@@ -8,9 +8,11 @@ vrst_source vrst 0 {vrst}
 vreset_source reset_in 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 xbuffer_reset rst_top reset_in vdd 0 sg13g2_buf_2
 xreset_mp top_mp rst_top vrst 0 sg13_lv_nmos w=4u l=0.13u
-xreset_lp top_lp rst_top vrst 0 sg13_lv_nmos w=1u l=0.13u
+xcascode_lp top_lp vdd reset_lp 0 sg13_lv_nmos w=0.5u l=0.13u
+xreset_lp reset_lp rst_top vrst 0 sg13_lv_nmos w=0.5u l=0.13u
 xreset_mn top_mn rst_top vrst 0 sg13_lv_nmos w=4u l=0.13u
-xreset_ln top_ln rst_top vrst 0 sg13_lv_nmos w=1u l=0.13u
+xcascode_ln top_ln vdd reset_ln 0 sg13_lv_nmos w=0.5u l=0.13u
+xreset_ln reset_ln rst_top vrst 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * bottom plates start at code 1000000000 on p and its complement on n, with the lsb
 * plates at ground through the reset as in track. the n lsb plates then rise with the
@@ -73,6 +75,6 @@ let midscale_dnl_n_lsb = 1023*(msb_n - middle_n - unit_n - lsb_array_n)/range_n 
 
 print bridge_error_lsb bridge_error_p_lsb bridge_error_n_lsb
 print midscale_dnl_p_lsb midscale_dnl_n_lsb
-rusage cputime
+rusage time
 .endc
 .end

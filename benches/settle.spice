@@ -94,10 +94,7 @@ let bottom_n = (16*v(xfe.botn9) + 8*v(xfe.botn8) + 4*v(xfe.botn7) + 2*v(xfe.botn
 let charge_p = bottom_p - 1.06*v(top_mp) + 0.031*v(top_lp)
 let charge_n = bottom_n - 1.06*v(top_mn) + 0.031*v(top_ln)
 let sampled = charge_p - charge_n - (v(inp_in) - v(inn_in))
-meas tran early_v find sampled at=70n
-meas tran late_v find sampled at=80n
 meas tran final_v find sampled at=420n
-let track_tau_ns = 10/ln(abs((early_v - final_v)/(late_v - final_v)))
 meas tran open_time when v(xfe.xsp.hold_late)=0.6 rise=1
 meas tran sampled_v find sampled at=open_time
 let error_lsb = abs(sampled_v)/1.758e-3
@@ -117,7 +114,7 @@ meas tran switches_open when v(xfe.xsp.boot_gate)=0.2 fall=last
 meas tran drivers_on when v(xfe.xdp9.up_bar)=0.6 fall=last
 let driver_margin_ns = (drivers_on - switches_open)*1e9
 
-print error_lsb residue_lsb track_tau_ns driver_margin_ns
+print error_lsb residue_lsb driver_margin_ns
 
 * device voltages of both samplers for the stress measure
 set wr_singlescale

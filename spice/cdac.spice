@@ -6,7 +6,7 @@
 
 * bridge (31 Cu + CpL)/31, drawn at this size by layout/cdac.py. CpL comes from the
 * extracted layout (signoff extract signoff/cdac.toml cdac): 41.1 fF of top_lp wiring
-* (33.9 fF to vss, 7.1 fF to substrate) plus about 1 fF of reset-switch junction, and
+* (33.9 fF to vss, 7.1 fF to substrate) plus about 1 fF of the cascoded top_l reset, and
 * top_lp couples 0.35 fF to top_mp beside the bridge. 6.77 um from these figures read
 * +0.07 LSB on the cdac_bridge bench at typ, so the side was set 10 nm smaller: 69.6 fF.
 .param bridge_side=6.76u

@@ -36,7 +36,6 @@ xdac top_mp top_lp top_mn top_ln botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp
 
 * estimated wire loads
 cw_mp top_mp vss 10f $ top_mp to comparator, 60 um of metal2 at 0.15 fF/um
-cw_lp top_lp vss 5f $ top_lp bus over the lsb array, part of CpL in the bridge size
 cw_bp0 botp0 vss 3f $ driver to bottom-plate bus, 20 um of metal2
 cw_bp1 botp1 vss 3f $ driver to bottom-plate bus, 20 um of metal2
 cw_bp2 botp2 vss 3f $ driver to bottom-plate bus, 20 um of metal2
@@ -49,7 +48,6 @@ cw_bp8 botp8 vss 3f $ driver to bottom-plate bus, 20 um of metal2
 cw_bp9 botp9 vss 3f $ driver to bottom-plate bus, 20 um of metal2
 cw_bp10 botp10 vss 3f $ driver to bottom-plate bus, 20 um of metal2
 cw_mn top_mn vss 10f $ top_mn to comparator, 60 um of metal2 at 0.15 fF/um
-cw_ln top_ln vss 5f $ top_ln bus over the lsb array, part of CpL in the bridge size
 cw_bn0 botn0 vss 3f $ driver to bottom-plate bus, 20 um of metal2
 cw_bn1 botn1 vss 3f $ driver to bottom-plate bus, 20 um of metal2
 cw_bn2 botn2 vss 3f $ driver to bottom-plate bus, 20 um of metal2

@@ -10,11 +10,13 @@ xmr2n reset_gate reset_bar vss vss sg13_lv_nmos w=0.3u l=0.13u
 * top_l reset, cascoded
 * top_l rises to vref + vrst on the n side's first trial, 1.23 V at slow_cold, which is over
 * vdd + 0.1 V across a single switch whose gate is grounded. the cascode's gate sits at vdd,
-* so it splits that voltage with the switch. 2 um each: about 2.9 kOhm in all (switch_ron.csv,
-* slow_cold, vgs 0.8, vin 0.3), which restores top_l in 7 ns after the lsb plates drop at the
-* start of track; it carries no input current.
-xmrlc top_l vdd reset_l vss sg13_lv_nmos w=2u l=0.13u
-xmrl reset_l reset_gate vrst vss sg13_lv_nmos w=2u l=0.13u
+* so it splits that voltage with the switch. the cascode conducts while top_l is low, so its
+* channel and the middle node count in CpL: 0.5 um each keeps that near 1 fF. about 12 kOhm
+* in all (switch_ron.csv, slow_cold, vgs 0.8, vin 0.3) against the 2.2 pF on top_l is a
+* 25 ns time constant, 15 of them in the track phase after the lsb plates drop; it carries
+* no input current.
+xmrlc top_l vdd reset_l vss sg13_lv_nmos w=0.5u l=0.13u
+xmrl reset_l reset_gate vrst vss sg13_lv_nmos w=0.5u l=0.13u
 
 * top_m reset
 * 4 um: 550 Ohm (switch_ron.csv, slow_cold, vgs 0.8, vin 0.3), which with the 1 kOhm
