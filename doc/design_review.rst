@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand and in Python, without circuit simulation, and reported only faults they could show. A second reading of the plan and the specification added two cases (R1 and R2 below). The table keeps each finding with its fix and the run that covers it. Where a run has not been made yet, the table says so.
+The plan was reviewed before any design work by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand and in Python, without circuit simulation, and reported only faults they could show. The landed first circuit was reviewed a second time, by reading its netlists, benches and waveforms with single-bench runs where a case needed one, a profile of the whole-circuit run and an RTL bench of random resets. That round added R1 to R9 below. The table keeps each finding with its fix and the run that covers it. Where a run has not been made yet, the table says so.
 
 Findings
 --------
@@ -65,3 +65,28 @@ Findings
      - hides a broken calibration
      - convert raises the threshold of the inn input device by 30 mV, which needs a trim code above mid-scale, with the code limits unchanged. At typ the logic found code 48 and all four codes were exact.
      - convert at every corner (trim_code and the codes)
+   * - R5
+     - settle checked device voltages on the P sampler alone. In its first trial the N-side L node reaches 1.23 V at slow_cold, over VDD + 0.1 V across the N-side top_l reset switch, whose gate is grounded in hold.
+     - loses margin (reliability)
+     - settle's post script reads every transistor of both samplers from their netlist and reports the largest Vgs, Vgd and Vds in steady track and hold (row sampler_stress) and over the whole run (stress_peak_v). The top_l reset is now a cascode pair with the cascode's gate at VDD, 0.5 um each so that the conducting cascode adds about 1 fF to CpL. The transient peaks at the edges of track are not mended and are listed (the boot-gate cascode and the top_l cascode, 1.44 to 1.67 V).
+     - settle at every corner, both samplers: steady margin 0.0998 V worst (slow_hot), peak 1.44 V (slow_hot) to 1.67 V (fast_cold), extracted DAC, 2026-12-22
+   * - R6
+     - convert stopped with 'timestep too small' at fast_cold during calibration, so codes and ready had no figure there.
+     - breaks codes and ready at fast_cold
+     - convert and restart run at reltol 1e-5 with `set xtrtol=7`, which keeps the truncation tolerance that ngspice otherwise cuts to 1 with XSPICE devices.
+     - convert at fast_cold ran through: code error 1 LSB, READY after 53.8 cycles, trim code 49 (schematic DAC, 2026-12-22)
+   * - R7
+     - convert took 23 minutes of CPU at one corner and restart 29, because the 22 drivers held 792 of about 1,100 transistors, and CI would pass the 120-minute limit on a 2-core machine.
+     - breaks CI on a smaller machine
+     - The hiz release delay and the enable moved into one drive_enable block a side. The MSB and sampling-unit drivers are a nand, a nor and the output pair, and the LSB drivers, which never go to high impedance, a cell of their own (driver_lsb) whose plates stay grounded until the enable rises. The NMOS lag and the soft PMOS turn-on stay in the gate sizes. 248 transistors in place of 792.
+     - convert took 9.9 (fast_hot) and 10.6 (fast_cold) minutes of CPU on the schematic DAC (2026-12-22), against 10 budgeted; CI prints the CPU time of every run, and the README keeps the table
+   * - R8
+     - DONE and DOUT change on the same edge, so a host that latches DOUT on the rising edge of DONE has no hold margin.
+     - loses margin (integration)
+     - The datasheet is to state the capture rule: DOUT is sampled on the rising edge of CLK while DONE is high.
+     - not covered yet: the datasheet and the logic's self-checking bench are not written, and both are listed as open
+   * - R9
+     - Icarus shows every output unknown until the first clock edge if RST_N is declared low at time zero, and its $isunknown is wrong on concatenations.
+     - hides or fakes a reset-test result
+     - The reset test is to pull RST_N low after time zero, judge the outputs from then on and check each port separately.
+     - not covered yet: the Icarus reset test is not written and is listed as open
