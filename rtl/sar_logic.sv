@@ -17,6 +17,8 @@ module sar_logic (
   localparam logic [3:0] WAIT_CYCLES = 4'd4;
   localparam logic [2:0] VOTES       = 3'd7;
   localparam logic [3:0] LAST_PHASE  = 4'd15;
+  localparam logic [3:0] PROBE_MOVE  = 4'd5;
+  localparam logic [5:0] TOP_CODE    = 6'd63;
 
   typedef enum logic [1:0] {
     HOLD,
@@ -33,6 +35,13 @@ module sar_logic (
   logic       majority;
   logic [5:0] trim_decided;
   logic [9:0] code_decided;
+  logic [5:0] code;
+  logic       up;
+  logic [2:0] probes;
+  logic       agree;
+  logic       moved;
+  logic [5:0] code_moved;
+  logic       up_next;
 
   // reset release synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
@@ -50,6 +59,18 @@ module sar_logic (
   assign trim_decided = (majority ? trim & ~trial[5:0] : trim) | (trial[5:0] >> 1);
   assign code_decided = (cmp ? bitp & ~trial : bitp) | (trial >> 1);
 
+  // tracking vote, a down probe moves on cmp = 1 and an up probe on cmp = 0
+  assign agree      = cmp ^ up;
+  assign moved      = ({1'b0, votes} + {3'b000, agree}) >= PROBE_MOVE && (up || code != 6'd0);
+  assign code_moved = up ? code + 6'd1 : code - 6'd1;
+
+  // a moving block is repeated, a holding one switches kind, and no up probe at the top code
+  always_comb begin
+    up_next = moved ? up : !up;
+    if (up_next && (moved ? code_moved : code) == TOP_CODE)
+      up_next = 1'b0;
+  end
+
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       state   <= HOLD;
@@ -62,6 +83,9 @@ module sar_logic (
       bitp    <= 10'd0;
       bitn    <= 10'd0;
       trim    <= 6'd0;
+      code    <= 6'd0;
+      up      <= 1'b0;
+      probes  <= 3'd0;
       search  <= 1'b0;
       ready   <= 1'b0;
       done    <= 1'b0;
@@ -99,6 +123,10 @@ module sar_logic (
               if (trial[0]) begin
                 state  <= CONVERT;
                 count  <= LAST_PHASE;
+                code   <= trim_decided;
+                up     <= 1'b0;
+                probes <= 3'd0;
+                votes  <= 3'd0;
                 search <= 1'b0;
                 ready  <= 1'b1;
               end
@@ -135,6 +163,30 @@ module sar_logic (
                 dout    <= code_decided;
               end
             end
+
+            // offset probe with the search unit on
+            4'd13: begin
+              en_n   <= 1'b0;
+              search <= 1'b1;
+              trim   <= up ? code + 6'd1 : code;
+            end
+            4'd14: begin
+              en_n   <= 1'b1;
+              search <= 1'b0;
+              probes <= probes + 3'd1;
+              votes  <= votes + {2'b00, agree};
+              trim   <= code;
+              if (probes == VOTES - 3'd1) begin
+                probes <= 3'd0;
+                votes  <= 3'd0;
+                up     <= up_next;
+                if (moved) begin
+                  code <= code_moved;
+                  trim <= code_moved;
+                end
+              end
+            end
+
             default: ;
           endcase
         end
