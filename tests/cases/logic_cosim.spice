@@ -1,6 +1,6 @@
-sar logic through d_cosim: two calibrations and five conversions
+sar logic through d_cosim: two calibrations, conversions and offset tracking
 .param vdd=1.2 period=125n edge=100p
-.param release_first=300n assert_second=15740n release_second=16350n
+.param release_first=300n assert_second=135740n release_second=136350n
 .include sar_logic.spice
 
 vdd vdd 0 {vdd}
@@ -27,27 +27,36 @@ bdout dout_code 0 v = 512*(v(dout9)>{vdd/2}) + 256*(v(dout8)>{vdd/2}) + 128*(v(d
 + + 64*(v(dout6)>{vdd/2}) + 32*(v(dout5)>{vdd/2}) + 16*(v(dout4)>{vdd/2}) + 8*(v(dout3)>{vdd/2})
 + + 4*(v(dout2)>{vdd/2}) + 2*(v(dout1)>{vdd/2}) + (v(dout0)>{vdd/2})
 
-* comparator offset in trim steps, 45 and 19 after rounding
-voffset offset 0 pwl(0 44.6 16000n 44.6 16001n 18.7)
+* comparator offset in trim steps, 2 and 62 after rounding, then moved so that tracking
+* moves the code down to 0, up to 2, and up to 63
+voffset offset 0 pwl(0 2.4 8000n 2.4 8001n -1.3 77500n -1.3 77501n 1.8
++ 136000n 1.8 136001n 61.7 144000n 61.7 144001n 63.8)
 
 * input of each conversion as a code, changed in reset cycle 15
 vtarget target 0 pwl(0 51.5 9000n 51.5 9001n 384.5 11000n 384.5 11001n 639.5
-+ 13000n 639.5 13001n 972.5 15000n 972.5 15001n 682.5 23100n 682.5 23101n 341.5)
++ 13000n 639.5 13001n 972.5 15000n 972.5 15001n 682.5 137000n 682.5 137001n 341.5)
 
-* three of every seven votes are upset, so only a 4 of 7 majority finds the code
+* three of every seven votes are upset, so only a 4 of 7 majority finds the code.
+* probes come every 16 cycles, so seven probes in a row meet every phase of these sources once
+* and a block sees exactly three or two upsets.
 vupset upset 0 pulse(0 1 0 {edge} {edge} {3*period-edge} {7*period})
+vupset_two upset_two 0 pulse(0 1 0 {edge} {edge} {2*period-edge} {7*period})
+
+* three upsets a probe block in the first block after the first calibration, two elsewhere
+vprobe_mode probe_mode 0 pwl(0 1 21500n 1 21501n 0)
 
 * ideal comparator: offset against trim while the top plates are reset, else code against input
 * the search unit moves the trip point half a step
 bcmp cmp 0 v = {vdd} * (v(rst_top) > {vdd/2}
-+ ? ((v(trim_code) - 0.5*(v(search) > {vdd/2}) > v(offset)) != (v(upset) > 0.5))
++ ? ((v(trim_code) - 0.5*(v(search) > {vdd/2}) > v(offset))
++   != (v(ready) > {vdd/2} ? (v(probe_mode) > 0.5 ? v(upset) : v(upset_two)) > 0.5 : v(upset) > 0.5))
 + : (v(code_p) > v(target)))
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 25.2u
+tran 5n 187.5u
 wrdata logic_cosim.txt v(clk) v(rst_n) v(cmp) v(track) v(rst_top) v(en_n) v(search) v(ready) v(done)
 + v(trim_code) v(code_p) v(code_n) v(dout_code)
 .endc
