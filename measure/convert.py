@@ -53,7 +53,12 @@ def ready_cycles(waves, period, threshold, release):
 
 
 def trim_code(waves, when, threshold):
-    return code_from_bits([waves.at(bit, when) for bit in TRIM_BITS], threshold)
+    """Trim code at a time; a bit between 10% and 90% of the rail is not a logic level and fails."""
+    levels = [waves.at(bit, when) for bit in TRIM_BITS]
+    for bit, level in zip(TRIM_BITS, levels):
+        if 0.2 * threshold < level < 1.8 * threshold:
+            raise WaveError(f"{bit} is at {level:.3g} V at {when:.4g} s, between the logic levels")
+    return code_from_bits(levels, threshold)
 
 
 def supplies():
@@ -78,11 +83,12 @@ def convert_figures(waves, period, reference, expected):
     figures = {
         "code_error_lsb": max(conversion.error for conversion in found),
         "ready_cycles": ready_cycles(waves, period, threshold, release[0]),
-        "trim_code": trim_code(waves, waves.time[-1], threshold),
+        "trim_code": trim_code(waves, found[-1].done + period / 2, threshold),
     }
     for number, conversion in enumerate(found, start=1):
         figures[f"code_{number}"] = conversion.code
         figures[f"ideal_{number}"] = conversion.ideal
+        figures[f"trim_at_done_{number}"] = trim_code(waves, conversion.done + period / 2, threshold)
     for node in ("lp", "ln", "mp", "mn"):
         figures[f"lowest_{node}_v"] = waves.lowest(f"xcore.top_{node}", first_start, waves.time[-1])
     figures["analog_power_uw"] = 1e6 * waves.mean_power(supplies(), first_start, last_start)

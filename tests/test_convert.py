@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.convert import convert_figures, conversions
+from measure.convert import convert_figures, conversions, main
 from measure.waves import WaveError, Waves
 
 from synthetic import PERIOD, VDD, add_conversions
@@ -9,7 +9,7 @@ from synthetic import PERIOD, VDD, add_conversions
 REFERENCE = 0.9
 
 
-def synthetic(codes, outputs, release=1e-6, ready_cycles=54.5, dips=None):
+def synthetic(codes, outputs, release=1e-6, ready_cycles=54.5, dips=None, trims=None):
     """A run with DONE pulses reading `outputs` for inputs at the centres of `codes`."""
     time = np.arange(0, release + (ready_cycles + 1 + 16 * len(codes) + 2) * PERIOD, 1e-9)
     columns = {"time": time, "sup": np.full_like(time, VDD), "vsup#branch": np.full_like(time, -10e-6),
@@ -23,6 +23,11 @@ def synthetic(codes, outputs, release=1e-6, ready_cycles=54.5, dips=None):
     add_conversions(columns, starts, [REFERENCE * (code - 511) / 512 for code in codes], outputs)
     for bit in range(6):
         columns[f"trim{bit}"] = np.full_like(time, VDD * (bit in (0, 5)))
+    # a tracked code changes on the edge that starts cycle 15
+    for start, trim in zip(starts, trims or []):
+        held = time >= start + 15 * PERIOD
+        for bit in range(6):
+            columns[f"trim{bit}"][held] = VDD * ((trim >> bit) & 1)
     dips = dips or {}
     for node in ("top_lp", "top_ln", "top_mp", "top_mn"):
         trace = np.full_like(time, 0.3)
@@ -56,6 +61,33 @@ def test_ready_cycles_from_the_release():
 def test_trim_code_is_msb_first():
     figures = convert_figures(synthetic(CODES, CODES), PERIOD, REFERENCE, 4)
     assert figures["trim_code"] == 0b100001
+
+
+def test_trim_at_each_done():
+    figures = convert_figures(synthetic(CODES, CODES, trims=[34, 35, 33, 32]), PERIOD, REFERENCE, 4)
+    assert [figures[f"trim_at_done_{number}"] for number in range(1, 5)] == [0b100001, 34, 35, 33]
+    assert figures["trim_code"] == 33
+
+
+def test_a_missing_trim_bit_fails():
+    waves = synthetic(CODES, CODES)
+    del waves.columns["trim3"]
+    with pytest.raises(WaveError):
+        convert_figures(waves, PERIOD, REFERENCE, 4)
+
+
+def test_a_trim_bit_between_the_levels_fails():
+    waves = synthetic(CODES, CODES)
+    waves.columns["trim2"][:] = VDD / 2
+    with pytest.raises(WaveError):
+        convert_figures(waves, PERIOD, REFERENCE, 4)
+
+
+def test_a_garbled_table_fails(tmp_path, capsys):
+    table = tmp_path / "convert.txt"
+    table.write_text(" time v(done)\n 0 0\n 1e-9 high\n")
+    assert main([str(table), "--conversions", "4", "--reference", "0.9"]) == 1
+    assert "not a number" in capsys.readouterr().err
 
 
 def test_lowest_voltage_of_each_node():
