@@ -1,8 +1,10 @@
-shift bench: trim search with one input device's threshold raised 30 mV
-.csparam supply={vdd}
+shift bench: trim search with one input device's threshold raised 30 mV, then tracking after the temperature and the supply move
+.include spice/frontend.spice
+.param period=40n evaluate=15n
+.csparam supply={vdd} clock_period={period}
 
-* reltol 1e-5: at 1e-4 a decision within a few microvolts of the trip point can stall the timestep
-.option noinit reltol=1e-5
+* at the default reltol a decision within a few microvolts of the trip point can stall the timestep
+.option noinit
 
 * the output latch starts in a set state, since an operating point with both nand inputs high
 * settles on its metastable point and the transient then stalls resolving it
@@ -12,32 +14,31 @@ shift bench: trim search with one input device's threshold raised 30 mV
 vsup sup 0 {vdd}
 rsup sup vdd 1
 cw_vdd vdd 0 50f $ n-wells and rails of the cells on this supply
+btemp temperature 0 v=temper
 
-* comparator clock, evaluating while clk is low from 10 ns on
-vclk clk_in 0 pulse({vdd} 0 10n 0.5n 0.5n 62n 125n)
+* references and inputs
+vref_source vref_in 0 {vref}
+rref vref_in vref 10
+vrst_source vrst_in 0 {vrst}
+vdp rstp_in vrst_in dc 0
+vdn rstn_in vrst_in dc 0
+rrstp rstp_in vrstp 10
+rrstn rstn_in vrstn 10
+vcm_source cm_in 0 {vcm}
+rinp cm_in vinp 1k
+rinn cm_in vinn 1k
+
+* samplers, drivers and dac: bits and track low, top plates reset to vrstp and vrstn
+xfe vinp vinn top_mp top_lp top_mn top_ln 0 vdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vref vrstp vrstn vdd 0 frontend
+
+* comparator clock, one decision a period, evaluating while clk is low from 20 ns on
+vclk clk_in 0 pulse({vdd} 0 20n 0.5n 0.5n {evaluate} {period})
 xbclk clk clk_in vdd 0 sg13g2_buf_1
 ven en_in 0 0
 xben en_n en_in vdd 0 sg13g2_buf_1
 xclkb clkb clk en_n vdd 0 sg13g2_or2_1
-
-* top plates held at vrst +- vd/2 through reset switches sized as in the sampler
-vrst vrst_in 0 {vrst}
-rrst vrst_in vrst 10
-vdp rst_p vrst dc 0
-vdn rst_n vrst dc 0
-vrg rst_top_in 0 {vdd}
-btemp temperature 0 v=temper
-xbrg rst_top rst_top_in vdd 0 sg13g2_buf_1
-xrmp top_mp rst_top rst_p 0 sg13_lv_nmos w=4u l=0.13u
-xrlp top_lp rst_top rst_p 0 sg13_lv_nmos w=1u l=0.13u
-xrmn top_mn rst_top rst_n 0 sg13_lv_nmos w=4u l=0.13u
-xrln top_ln rst_top rst_n 0 sg13_lv_nmos w=1u l=0.13u
-
-* dac with every bottom plate at ground
-vbotp botp 0 0
-vbotn botn 0 0
-xdac top_mp top_lp top_mn top_ln botp botp botp botp botp botp botp botp botp botp botp
-+ botn botn botn botn botn botn botn botn botn botn botn 0 cdac
 
 * trim code and search unit
 vt5 t5_in 0 0
@@ -62,208 +63,301 @@ xbop cmp outp vdd 0 sg13g2_buf_1
 xbon cmpn outn vdd 0 sg13g2_buf_1
 
 .control
+set num_threads=1
 save v(outp) v(temperature)
+
+* every vector is made here, in the constant plot, so that it outlives the transients
 let half = supply / 2
+let level = supply
+let read_at = 0
+let decision = 0
+let decisions = 0
 let code = 0
+let found = 0
 let rest = 0
 let bit = 0
 let weight = 0
 let ones = 0
-let vote = 0
-let decision = 0
-let time_at = 0
-let job = 0
+let zeros = 0
 let low = 0
 let high = 0
 let middle = 0
 let step = 0
-let steps = 0
 let moved_low = 0
 let moved_high = 0
-let found = 0
-let trips = vector(2)
+let trip = 0
+let up = 0
+let outp_high = 0
+let agree = 0
+let against = 0
+let blocks = 0
+let held_up = 0
+let held_down = 0
+let tracked = 0
+let job = 0
+let corner_temp = 0
+let drift_temp = 0
+let drift_supply = 0
+let window = 0.0032
+let bisection_steps = 7
+let max_blocks = 20
+let tracked_codes = vector(2)
+let tracked_blocks = vector(2)
+let drift_trips = vector(2)
+let trim_code = 0
+let residual_mv = 0
+let drift_temp_mv = 0
+let drift_supply_mv = 0
+let residual_drift_mv = 0
+let tracked_temp_code = 0
+let tracked_supply_code = 0
+let tracked_temp_blocks = 0
+let tracked_supply_blocks = 0
 
 * raise |Vt| of the inn device by 30 mV on top of its mismatch draw. it weakens the di_n side,
 * so the untrimmed trip point moves about 30 mV positive and the search needs a code above 32.
 let delvto_drawn = @n.xcmp.xinn.nsg13_lv_pmos[delvto]
 alter @n.xcmp.xinn.nsg13_lv_pmos[delvto] = delvto_drawn + 0.03
 
-* search as the logic runs it: per bit a trial, seven decisions at the rising clock edges,
-* and a majority of outp = 1 clears the bit
-alter vse dc = supply
-let bit = 5
-while bit >= 0
-  let weight = 2 ^ bit
-  let code = code + weight
-  let rest = code
-  alter vt0 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt1 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt2 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt3 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt4 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt5 dc = supply * (rest % 2)
-  tran 1n 822.5n
-  let ones = 0
-  let vote = 1
-  while vote <= 7
-    let time_at = 72.4n + (vote - 1) * 125n
-    meas tran decision find v(outp) at=$&time_at
-    if decision > half
-      let ones = ones + 1
-    end
-    let vote = vote + 1
-  end
-  if ones >= 4
-    let code = code - weight
-  end
-  destroy
-  let bit = bit - 1
-end
-let found = code
-
-* trip points by bisection: code 32 with the search unit, then the found code without it.
-* the output latch holds a decision, so it is read 25 ns into the first evaluation instead of at
-* the clock edge. the 0.1 ns step limit keeps the step below the latch's regeneration time constant,
-* since steps near it can stall the timestep at decisions close to the trip point.
+* each decision runs the transient to 2.5 ns after clk rises, when the output latch holds it, and
+* the inputs of the next decision are set there, 22 ns before clk falls again
 let job = 0
 while job < 2
-  if job = 0
-    let code = 32
-    let low = -0.08
-    let high = 0.08
-    let steps = 12
-  end
+
+  * job 0 at the corner, then the supply moved; job 1 with the temperature moved
   if job = 1
-    alter vse dc = 0
-    let code = found
-    let low = -0.008
-    let high = 0.008
-    let steps = 9
-  end
-  let rest = code
-  alter vt0 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt1 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt2 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt3 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt4 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt5 dc = supply * (rest % 2)
-  let moved_low = 0
-  let moved_high = 0
-  let step = 0
-  while step < steps
-    let middle = (low + high) / 2
-    alter vdp dc = middle / 2
-    alter vdn dc = -middle / 2
-    tran 0.1n 35n
-    meas tran decision find v(outp) at=34.9n
-    if decision > half
-      let high = middle
-      let moved_high = 1
-    else
-      let low = middle
-      let moved_low = 1
-    end
     destroy
-    let step = step + 1
-  end
-  if moved_low = 0
-    echo error: trip point below the bisection window
-  end
-  if moved_high = 0
-    echo error: trip point above the bisection window
-  end
-  let trips[job] = (low + high) / 2
-  let job = job + 1
-end
-
-let shifted_offset_mv = 1000 * trips[0]
-let residual_mv = 1000 * abs(trips[1])
-let trim_code = found
-print trim_code shifted_offset_mv residual_mv
-
-* the code found here kept while the temperature, then the supply, moves to the other end of
-* its range with no new calibration: the trip point then is the offset left in use
-* a vector made while the transient is the current plot goes with it, so the corner's
-* temperature is kept in a variable
-tran 0.1n 1n
-let temperature_now = v(temperature)[0]
-set corner_temp = $&temperature_now
-destroy
-let drift_temp = 125
-if $corner_temp > 50
-  let drift_temp = -40
-end
-let drift_supply = 1.32
-if supply > 1.25
-  let drift_supply = 1.08
-end
-let drift_trips = vector(2)
-let job = 0
-while job < 2
-  if job = 0
     option temp = $&drift_temp
-  else
-    option temp = $corner_temp
-    alter vsup dc = drift_supply
-    alter vrg dc = drift_supply
-    let rest = found
-    alter vt0 dc = drift_supply * (rest % 2)
-    let rest = floor(rest / 2)
-    alter vt1 dc = drift_supply * (rest % 2)
-    let rest = floor(rest / 2)
-    alter vt2 dc = drift_supply * (rest % 2)
-    let rest = floor(rest / 2)
-    alter vt3 dc = drift_supply * (rest % 2)
-    let rest = floor(rest / 2)
-    alter vt4 dc = drift_supply * (rest % 2)
-    let rest = floor(rest / 2)
-    alter vt5 dc = drift_supply * (rest % 2)
   end
-  let low = -0.03
-  let high = 0.03
-  let moved_low = 0
-  let moved_high = 0
-  let step = 0
-  while step < 11
-    let middle = (low + high) / 2
-    alter vdp dc = middle / 2
-    alter vdn dc = -middle / 2
-    tran 0.1n 35n
-    meas tran decision find v(outp) at=34.9n
-    if decision > half
-      let high = middle
-      let moved_high = 1
-    else
-      let low = middle
-      let moved_low = 1
+  let code = 0
+  alter vse dc = level
+  let rest = code
+  let bit = 0
+  while bit < 6
+    alter vt$&bit dc = level * (rest % 2)
+    let rest = floor(rest / 2)
+    let bit = bit + 1
+  end
+  alter vdp dc = 0
+  alter vdn dc = 0
+  let read_at = 38n - clock_period
+
+  * start-up search as the logic runs it: per bit a trial, and a majority of seven decisions, of
+  * which outp = 1 clears the bit. a bit stops once four decisions agree, since the other three
+  * cannot change the majority.
+  if job = 0
+    let bit = 5
+    while bit >= 0
+      let weight = 2 ^ bit
+      let code = code + weight
+      let rest = code
+      let step = 0
+      while step < 6
+        alter vt$&step dc = level * (rest % 2)
+        let rest = floor(rest / 2)
+        let step = step + 1
+      end
+      let ones = 0
+      let zeros = 0
+      while ones < 4 and zeros < 4
+        let read_at = read_at + clock_period
+        delete all
+        stop when time > $&read_at
+        if decisions = 0
+          tran 4n 1m
+          let corner_temp = v(temperature)[0]
+        else
+          resume
+        end
+        let decision = v(outp)[length(v(outp)) - 1]
+        let decisions = decisions + 1
+        if decision > half
+          let ones = ones + 1
+        else
+          let zeros = zeros + 1
+        end
+      end
+      if ones >= 4
+        let code = code - weight
+      end
+      let bit = bit - 1
     end
-    destroy
-    let step = step + 1
+    let found = code
+    let drift_temp = 125
+    if corner_temp > 50
+      let drift_temp = -40
+    end
+    let drift_supply = 1.32
+    if supply > 1.25
+      let drift_supply = 1.08
+    end
   end
-  if moved_low = 0
-    echo error: drifted trip point below the bisection window
+
+  * residual at the corner, then the supply moved (job 0), or the temperature moved (job 1)
+  let tracked = 0
+  while tracked < 2 - job
+
+    * tracking from the code found at the corner: a block of seven probes with the search unit
+    * on, at the code (down) or one above (up), moves the code when five of them ask for it. a
+    * moving block is repeated and a holding one switches to the other probe, until the code
+    * holds both ways. a block stops once its vote is decided: at five probes asking for the move,
+    * or three against.
+    if tracked = 1 or job = 1
+      let code = found
+      let up = 0
+      let held_up = 0
+      let held_down = 0
+      let blocks = 0
+      alter vse dc = level
+      while held_up = 0 or held_down = 0
+        if blocks >= max_blocks
+          echo error: the tracked code still moves after $&max_blocks blocks
+          quit 1
+        end
+        let blocks = blocks + 1
+
+        * no up probe at the top code: the block holds
+        if up = 1 and code = 63
+          let held_up = 1
+          let up = 0
+          continue
+        end
+
+        let rest = code + up
+        let step = 0
+        while step < 6
+          alter vt$&step dc = level * (rest % 2)
+          let rest = floor(rest / 2)
+          let step = step + 1
+        end
+        let agree = 0
+        let against = 0
+        while agree < 5 and against < 3
+          let read_at = read_at + clock_period
+          delete all
+          stop when time > $&read_at
+          if decisions = 0
+            tran 4n 1m
+          else
+            resume
+          end
+          let decision = v(outp)[length(v(outp)) - 1]
+          let decisions = decisions + 1
+
+          * a down probe asks to move down on outp = 1, an up probe asks to move up on outp = 0
+          let outp_high = 0
+          if decision > half
+            let outp_high = 1
+          end
+          if outp_high <> up
+            let agree = agree + 1
+          else
+            let against = against + 1
+          end
+        end
+
+        * a down move is blocked at code 0
+        if agree >= 5 and (up = 1 or code > 0)
+          let code = code + 2 * up - 1
+          let held_up = 0
+          let held_down = 0
+        else
+          if up = 1
+            let held_up = 1
+          else
+            let held_down = 1
+          end
+          let up = 1 - up
+        end
+      end
+      let tracked_codes[job] = code
+      let tracked_blocks[job] = blocks
+    end
+
+    * trip point at the code by bisection, without the search unit
+    alter vse dc = 0
+    let rest = code
+    let step = 0
+    while step < 6
+      alter vt$&step dc = level * (rest % 2)
+      let rest = floor(rest / 2)
+      let step = step + 1
+    end
+    let low = -window
+    let high = window
+    let moved_low = 0
+    let moved_high = 0
+    let step = 0
+    while step < bisection_steps
+      let middle = (low + high) / 2
+      alter vdp dc = middle / 2
+      alter vdn dc = -middle / 2
+      let read_at = read_at + clock_period
+      delete all
+      stop when time > $&read_at
+      if decisions = 0
+        tran 4n 1m
+      else
+        resume
+      end
+      let decision = v(outp)[length(v(outp)) - 1]
+      let decisions = decisions + 1
+      if decision > half
+        let high = middle
+        let moved_high = 1
+      else
+        let low = middle
+        let moved_low = 1
+      end
+      let step = step + 1
+    end
+    alter vdp dc = 0
+    alter vdn dc = 0
+    if moved_low = 0
+      echo error: trip point below the bisection window
+      quit 1
+    end
+    if moved_high = 0
+      echo error: trip point above the bisection window
+      quit 1
+    end
+    let trip = (low + high) / 2
+    if job = 0 and tracked = 0
+      let residual_mv = 1000 * abs(trip)
+    else
+      let drift_trips[job] = trip
+    end
+
+    * the supply moves to the other end of its range within the same transient
+    if job = 0 and tracked = 0
+      let level = drift_supply
+      alter vsup dc = drift_supply
+    end
+    let tracked = tracked + 1
   end
-  if moved_high = 0
-    echo error: drifted trip point above the bisection window
-  end
-  let drift_trips[job] = (low + high) / 2
+
+  * the temperature moves with the supply back at the corner
+  let level = supply
+  alter vsup dc = supply
+  let decisions = 0
   let job = job + 1
 end
-let drift_temp_mv = 1000 * abs(drift_trips[0])
-let drift_supply_mv = 1000 * abs(drift_trips[1])
+
+* figures from the constant plot
+destroy
+let trim_code = found
+print trim_code residual_mv
+let drift_temp_mv = 1000 * abs(drift_trips[1])
+let drift_supply_mv = 1000 * abs(drift_trips[0])
+let tracked_temp_code = tracked_codes[1]
+let tracked_supply_code = tracked_codes[0]
+let tracked_temp_blocks = tracked_blocks[1]
+let tracked_supply_blocks = tracked_blocks[0]
 let residual_drift_mv = drift_temp_mv
 if drift_supply_mv > drift_temp_mv
   let residual_drift_mv = drift_supply_mv
 end
-print drift_temp drift_supply drift_temp_mv drift_supply_mv residual_drift_mv
+print drift_temp drift_supply tracked_temp_code tracked_supply_code tracked_temp_blocks tracked_supply_blocks
+print drift_temp_mv drift_supply_mv residual_drift_mv
+rusage all
 .endc
