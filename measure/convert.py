@@ -1,10 +1,9 @@
 """Figures of the whole-circuit runs, read from the waveform table that the deck writes."""
 
 import argparse
-import os
 import sys
 
-from .waves import WaveError, Waves, code_from_bits, ideal_code
+from .waves import WaveError, Waves, code_from_bits, corner_value, ideal_code, run_file
 
 OUTPUT_BITS = [f"dout{bit}" for bit in range(9, -1, -1)]
 TRIM_BITS = [f"trim{bit}" for bit in range(5, -1, -1)]
@@ -103,12 +102,8 @@ def arguments(argv, program, counted):
     parser.add_argument("--period", type=float, default=125e-9)
     parser.add_argument("--reference", type=float, default=None, help="VREF; default $SIGNOFF_VREF")
     options = parser.parse_args(argv)
-    if options.reference is None:
-        try:
-            options.reference = float(os.environ["SIGNOFF_VREF"])
-        except (KeyError, ValueError):
-            parser.error("give --reference or set SIGNOFF_VREF")
-    options.table = os.path.join(os.environ.get("SIGNOFF_DIR", ""), options.table)
+    options.reference = corner_value(parser, options.reference, "SIGNOFF_VREF", "--reference")
+    options.table = run_file(options.table)
     return options
 
 

@@ -1,13 +1,11 @@
 """Worst terminal voltages of the samplers' transistors in the settle run."""
 
 import argparse
-import os
-import re
 import sys
 
 import numpy as np
 
-from .waves import WaveError, Waves
+from .waves import WaveError, Waves, corner_value, run_file
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 GROUND = "0"
@@ -154,12 +152,8 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, required=True, help="end of the window in seconds")
     parser.add_argument("--supply", type=float, default=None, help="VDD; default $SIGNOFF_VDD")
     options = parser.parse_args(argv)
-    if options.supply is None:
-        try:
-            options.supply = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            parser.error("give --supply or set SIGNOFF_VDD")
-    table = os.path.join(os.environ.get("SIGNOFF_DIR", ""), options.table)
+    options.supply = corner_value(parser, options.supply, "SIGNOFF_VDD", "--supply")
+    table = run_file(options.table)
     try:
         sides = {side: sampler_nodes(options.sampler, options.frontend, options.deck, options.instance, side)
                  for side in ("xsp", "xsn")}

@@ -1,6 +1,7 @@
 """Reading ngspice wrdata tables and the few waveform measures the benches need."""
 
 import math
+import os
 
 import numpy as np
 
@@ -103,3 +104,18 @@ def code_from_bits(levels, threshold):
     for level in levels:
         code = 2 * code + (level > threshold)
     return code
+
+
+def corner_value(parser, given, variable, option):
+    """A value given on the command line, else the corner's from signoff's environment."""
+    if given is not None:
+        return given
+    try:
+        return float(os.environ[variable])
+    except (KeyError, ValueError):
+        parser.error(f"give {option} or set {variable}")
+
+
+def run_file(name):
+    """A file that the run wrote, in $SIGNOFF_DIR when that is set."""
+    return os.path.join(os.environ.get("SIGNOFF_DIR", ""), name)
