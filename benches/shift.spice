@@ -3,8 +3,9 @@ shift bench: trim search with one input device's threshold raised 30 mV, then tr
 .param period=40n evaluate=15n
 .csparam supply={vdd} clock_period={period}
 
-* at the default reltol a decision within a few microvolts of the trip point can stall the timestep
-.option noinit
+* reltol 1e-5: at 1e-4 the latch's regeneration stalls the timestep at some decisions (shift, slow_cold
+* and fast_hot)
+.option noinit reltol=1e-5
 
 * the output latch starts in a set state, since an operating point with both nand inputs high
 * settles on its metastable point and the transient then stalls resolving it
@@ -72,6 +73,11 @@ let level = supply
 let read_at = 0
 let decision = 0
 let decisions = 0
+let settled = 0
+let restart = 1
+let stalls = 0
+let max_stalls = 4
+let first_read = 38n
 let code = 0
 let found = 0
 let rest = 0
@@ -126,7 +132,7 @@ while job < 2
 
   * job 0 at the corner, then the supply moved; job 1 with the temperature moved
   if job = 1
-    destroy
+    destroy all
     option temp = $&drift_temp
   end
   let code = 0
@@ -140,7 +146,7 @@ while job < 2
   end
   alter vdp dc = 0
   alter vdn dc = 0
-  let read_at = 38n - clock_period
+  let read_at = first_read - clock_period
 
   * start-up search as the logic runs it: per bit a trial, and a majority of seven decisions, of
   * which outp = 1 clears the bit. a bit stops once four decisions agree, since the other three
@@ -160,14 +166,32 @@ while job < 2
       let ones = 0
       let zeros = 0
       while ones < 4 and zeros < 4
-        let read_at = read_at + clock_period
-        delete all
-        stop when time > $&read_at
-        if decisions = 0
-          tran 4n 1m
-          let corner_temp = v(temperature)[0]
-        else
-          resume
+        let settled = 0
+        while settled = 0
+          let read_at = read_at + clock_period
+          delete all
+          stop when time > $&read_at
+          if restart = 1
+            tran 4n 1m
+            if job = 0
+              let corner_temp = v(temperature)[0]
+            end
+            let restart = 0
+          else
+            resume
+          end
+          if time[length(time) - 1] < read_at
+            let stalls = stalls + 1
+            echo note: the transient stalled after decision $&decisions and starts again
+            if stalls > max_stalls
+              echo error: the transient stalled $&stalls times
+              quit 1
+            end
+            let restart = 1
+            let read_at = first_read - clock_period
+          else
+            let settled = 1
+          end
         end
         let decision = v(outp)[length(v(outp)) - 1]
         let decisions = decisions + 1
@@ -233,13 +257,32 @@ while job < 2
         let agree = 0
         let against = 0
         while agree < 5 and against < 3
-          let read_at = read_at + clock_period
-          delete all
-          stop when time > $&read_at
-          if decisions = 0
-            tran 4n 1m
-          else
-            resume
+          let settled = 0
+          while settled = 0
+            let read_at = read_at + clock_period
+            delete all
+            stop when time > $&read_at
+            if restart = 1
+              tran 4n 1m
+              if job = 0
+                let corner_temp = v(temperature)[0]
+              end
+              let restart = 0
+            else
+              resume
+            end
+            if time[length(time) - 1] < read_at
+              let stalls = stalls + 1
+              echo note: the transient stalled after decision $&decisions and starts again
+              if stalls > max_stalls
+                echo error: the transient stalled $&stalls times
+                quit 1
+              end
+              let restart = 1
+              let read_at = first_read - clock_period
+            else
+              let settled = 1
+            end
           end
           let decision = v(outp)[length(v(outp)) - 1]
           let decisions = decisions + 1
@@ -292,13 +335,32 @@ while job < 2
       let middle = (low + high) / 2
       alter vdp dc = middle / 2
       alter vdn dc = -middle / 2
-      let read_at = read_at + clock_period
-      delete all
-      stop when time > $&read_at
-      if decisions = 0
-        tran 4n 1m
-      else
-        resume
+      let settled = 0
+      while settled = 0
+        let read_at = read_at + clock_period
+        delete all
+        stop when time > $&read_at
+        if restart = 1
+          tran 4n 1m
+          if job = 0
+            let corner_temp = v(temperature)[0]
+          end
+          let restart = 0
+        else
+          resume
+        end
+        if time[length(time) - 1] < read_at
+          let stalls = stalls + 1
+          echo note: the transient stalled after decision $&decisions and starts again
+          if stalls > max_stalls
+            echo error: the transient stalled $&stalls times
+            quit 1
+          end
+          let restart = 1
+          let read_at = first_read - clock_period
+        else
+          let settled = 1
+        end
       end
       let decision = v(outp)[length(v(outp)) - 1]
       let decisions = decisions + 1
@@ -339,12 +401,12 @@ while job < 2
   * the temperature moves with the supply back at the corner
   let level = supply
   alter vsup dc = supply
-  let decisions = 0
+  let restart = 1
   let job = job + 1
 end
 
 * figures from the constant plot
-destroy
+destroy all
 let trim_code = found
 print trim_code residual_mv
 let drift_temp_mv = 1000 * abs(drift_trips[1])
