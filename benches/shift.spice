@@ -3,7 +3,7 @@ shift bench: trim search with one input device's threshold raised 30 mV, then tr
 .param period=40n evaluate=15n
 .csparam supply={vdd} clock_period={period}
 
-* reltol 1e-5: at 1e-4 the latch's regeneration stalls the timestep at some decisions (shift, slow_cold
+* reltol 1e-5: at 1e-4 the latch's regeneration stalled the timestep at some decisions (slow_cold
 * and fast_hot)
 .option noinit reltol=1e-5
 
@@ -70,21 +70,15 @@ save v(outp) v(temperature)
 * every vector is made here, in the constant plot, so that it outlives the transients
 let half = supply / 2
 let level = supply
+let first_read = 38n
 let read_at = 0
 let decision = 0
 let decisions = 0
-let settled = 0
-let restart = 1
-let stalls = 0
-let max_stalls = 4
-let first_read = 38n
 let code = 0
 let found = 0
 let rest = 0
 let bit = 0
 let weight = 0
-let ones = 0
-let zeros = 0
 let low = 0
 let high = 0
 let middle = 0
@@ -94,8 +88,6 @@ let moved_high = 0
 let trip = 0
 let up = 0
 let outp_high = 0
-let agree = 0
-let against = 0
 let blocks = 0
 let held_up = 0
 let held_down = 0
@@ -125,33 +117,23 @@ let tracked_supply_blocks = 0
 let delvto_drawn = @n.xcmp.xinn.nsg13_lv_pmos[delvto]
 alter @n.xcmp.xinn.nsg13_lv_pmos[delvto] = delvto_drawn + 0.03
 
-* each decision runs the transient to 2.5 ns after clk rises, when the output latch holds it, and
-* the inputs of the next decision are set there, 22 ns before clk falls again
-let job = 0
+* one transient at the corner's temperature, then one at the other end of the range. a decision
+* runs the transient to 2.5 ns after clk rises, when the output latch holds it, and the inputs of
+* the next decision are set there, 22 ns before clk falls again.
+* the transient has no noise, so the seven decisions of a search bit or of a probe block at one
+* code all come out alike: one is simulated and counted seven times. with every decision
+* simulated, every block of the first two samples at typ was unanimous.
 while job < 2
-
-  * job 0 at the corner, then the supply moved; job 1 with the temperature moved
   if job = 1
     destroy all
     option temp = $&drift_temp
   end
-  let code = 0
-  alter vse dc = level
-  let rest = code
-  let bit = 0
-  while bit < 6
-    alter vt$&bit dc = level * (rest % 2)
-    let rest = floor(rest / 2)
-    let bit = bit + 1
-  end
-  alter vdp dc = 0
-  alter vdn dc = 0
   let read_at = first_read - clock_period
 
-  * start-up search as the logic runs it: per bit a trial, and a majority of seven decisions, of
-  * which outp = 1 clears the bit. a bit stops once four decisions agree, since the other three
-  * cannot change the majority.
+  * start-up search as the logic runs it: per bit a trial, and a majority of outp = 1 clears it
   if job = 0
+    alter vse dc = level
+    let code = 0
     let bit = 5
     while bit >= 0
       let weight = 2 ^ bit
@@ -163,45 +145,22 @@ while job < 2
         let rest = floor(rest / 2)
         let step = step + 1
       end
-      let ones = 0
-      let zeros = 0
-      while ones < 4 and zeros < 4
-        let settled = 0
-        while settled = 0
-          let read_at = read_at + clock_period
-          delete all
-          stop when time > $&read_at
-          if restart = 1
-            tran 4n 1m
-            if job = 0
-              let corner_temp = v(temperature)[0]
-            end
-            let restart = 0
-          else
-            resume
-          end
-          if time[length(time) - 1] < read_at
-            let stalls = stalls + 1
-            echo note: the transient stalled after decision $&decisions and starts again
-            if stalls > max_stalls
-              echo error: the transient stalled $&stalls times
-              quit 1
-            end
-            let restart = 1
-            let read_at = first_read - clock_period
-          else
-            let settled = 1
-          end
-        end
-        let decision = v(outp)[length(v(outp)) - 1]
-        let decisions = decisions + 1
-        if decision > half
-          let ones = ones + 1
-        else
-          let zeros = zeros + 1
-        end
+      let read_at = read_at + clock_period
+      delete all
+      stop when time > $&read_at
+      if decisions = 0
+        tran 4n 1m
+        let corner_temp = v(temperature)[0]
+      else
+        resume
       end
-      if ones >= 4
+      if time[length(time) - 1] < read_at
+        echo error: the transient stopped before decision $&decisions
+        quit 1
+      end
+      let decision = v(outp)[length(v(outp)) - 1]
+      let decisions = decisions + 1
+      if decision > half
         let code = code - weight
       end
       let bit = bit - 1
@@ -217,16 +176,15 @@ while job < 2
     end
   end
 
-  * residual at the corner, then the supply moved (job 0), or the temperature moved (job 1)
-  let tracked = 0
-  while tracked < 2 - job
+  * residual at the corner, then with the supply moved (job 0), or with the temperature moved (job 1)
+  let tracked = job
+  while tracked < 2
 
-    * tracking from the code found at the corner: a block of seven probes with the search unit
-    * on, at the code (down) or one above (up), moves the code when five of them ask for it. a
-    * moving block is repeated and a holding one switches to the other probe, until the code
-    * holds both ways. a block stops once its vote is decided: at five probes asking for the move,
-    * or three against.
-    if tracked = 1 or job = 1
+    * tracking from the code found at the corner: a block of seven probes with the search unit on,
+    * at the code (down) or one above (up), moves the code when five of them ask for it. a moving
+    * block is repeated and a holding one switches to the other probe, until the code holds both
+    * ways. no up probe at code 63, and no down move at 0.
+    if tracked = 1
       let code = found
       let up = 0
       let held_up = 0
@@ -239,14 +197,11 @@ while job < 2
           quit 1
         end
         let blocks = blocks + 1
-
-        * no up probe at the top code: the block holds
         if up = 1 and code = 63
           let held_up = 1
           let up = 0
           continue
         end
-
         let rest = code + up
         let step = 0
         while step < 6
@@ -254,53 +209,27 @@ while job < 2
           let rest = floor(rest / 2)
           let step = step + 1
         end
-        let agree = 0
-        let against = 0
-        while agree < 5 and against < 3
-          let settled = 0
-          while settled = 0
-            let read_at = read_at + clock_period
-            delete all
-            stop when time > $&read_at
-            if restart = 1
-              tran 4n 1m
-              if job = 0
-                let corner_temp = v(temperature)[0]
-              end
-              let restart = 0
-            else
-              resume
-            end
-            if time[length(time) - 1] < read_at
-              let stalls = stalls + 1
-              echo note: the transient stalled after decision $&decisions and starts again
-              if stalls > max_stalls
-                echo error: the transient stalled $&stalls times
-                quit 1
-              end
-              let restart = 1
-              let read_at = first_read - clock_period
-            else
-              let settled = 1
-            end
-          end
-          let decision = v(outp)[length(v(outp)) - 1]
-          let decisions = decisions + 1
-
-          * a down probe asks to move down on outp = 1, an up probe asks to move up on outp = 0
-          let outp_high = 0
-          if decision > half
-            let outp_high = 1
-          end
-          if outp_high <> up
-            let agree = agree + 1
-          else
-            let against = against + 1
-          end
+        let read_at = read_at + clock_period
+        delete all
+        stop when time > $&read_at
+        if decisions = 0
+          tran 4n 1m
+        else
+          resume
         end
+        if time[length(time) - 1] < read_at
+          echo error: the transient stopped before decision $&decisions
+          quit 1
+        end
+        let decision = v(outp)[length(v(outp)) - 1]
+        let decisions = decisions + 1
 
-        * a down move is blocked at code 0
-        if agree >= 5 and (up = 1 or code > 0)
+        * a down probe asks to move down on outp = 1, an up probe asks to move up on outp = 0
+        let outp_high = 0
+        if decision > half
+          let outp_high = 1
+        end
+        if outp_high <> up and (up = 1 or code > 0)
           let code = code + 2 * up - 1
           let held_up = 0
           let held_down = 0
@@ -335,32 +264,13 @@ while job < 2
       let middle = (low + high) / 2
       alter vdp dc = middle / 2
       alter vdn dc = -middle / 2
-      let settled = 0
-      while settled = 0
-        let read_at = read_at + clock_period
-        delete all
-        stop when time > $&read_at
-        if restart = 1
-          tran 4n 1m
-          if job = 0
-            let corner_temp = v(temperature)[0]
-          end
-          let restart = 0
-        else
-          resume
-        end
-        if time[length(time) - 1] < read_at
-          let stalls = stalls + 1
-          echo note: the transient stalled after decision $&decisions and starts again
-          if stalls > max_stalls
-            echo error: the transient stalled $&stalls times
-            quit 1
-          end
-          let restart = 1
-          let read_at = first_read - clock_period
-        else
-          let settled = 1
-        end
+      let read_at = read_at + clock_period
+      delete all
+      stop when time > $&read_at
+      resume
+      if time[length(time) - 1] < read_at
+        echo error: the transient stopped before decision $&decisions
+        quit 1
       end
       let decision = v(outp)[length(v(outp)) - 1]
       let decisions = decisions + 1
@@ -384,14 +294,15 @@ while job < 2
       quit 1
     end
     let trip = (low + high) / 2
-    if job = 0 and tracked = 0
+    if tracked = 0
       let residual_mv = 1000 * abs(trip)
     else
       let drift_trips[job] = trip
     end
 
-    * the supply moves to the other end of its range within the same transient
-    if job = 0 and tracked = 0
+    * the supply moves to the other end of its range within the same transient. the clock
+    * source keeps the corner's level, which the clock buffer restores to the new rail.
+    if tracked = 0
       let level = drift_supply
       alter vsup dc = drift_supply
     end
@@ -401,14 +312,13 @@ while job < 2
   * the temperature moves with the supply back at the corner
   let level = supply
   alter vsup dc = supply
-  let restart = 1
+  let decisions = 0
   let job = job + 1
 end
 
 * figures from the constant plot
 destroy all
 let trim_code = found
-print trim_code residual_mv
 let drift_temp_mv = 1000 * abs(drift_trips[1])
 let drift_supply_mv = 1000 * abs(drift_trips[0])
 let tracked_temp_code = tracked_codes[1]
@@ -419,6 +329,7 @@ let residual_drift_mv = drift_temp_mv
 if drift_supply_mv > drift_temp_mv
   let residual_drift_mv = drift_supply_mv
 end
+print trim_code residual_mv
 print drift_temp drift_supply tracked_temp_code tracked_supply_code tracked_temp_blocks tracked_supply_blocks
 print drift_temp_mv drift_supply_mv residual_drift_mv
 rusage all
