@@ -11,6 +11,10 @@ shift bench: trim search with one input device's threshold raised 30 mV, then tr
 * settles on its metastable point and the transient then stalls resolving it
 .ic v(outp)=0 v(outn)={vdd}
 
+* the samplers' gate_m rails are held by capacitors alone, so the operating point starts them at
+* ground; without a start it found no solution in one mismatch sample at fast_cold
+.nodeset v(xfe.xsp.low_rail)=0 v(xfe.xsn.low_rail)=0 v(xfe.xsp.gate_m)=0 v(xfe.xsn.gate_m)=0
+
 * supply
 vsup sup 0 {vdd}
 rsup sup vdd 1
