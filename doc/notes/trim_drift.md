@@ -9,7 +9,7 @@ The logic now tracks the trim in cycle 14 of every conversion, when both top pla
 | typ | 46 to 49 | 44 to 47 at 125 C, 45 to 48 at 1.32 V | 1.075 mV |
 | slow_hot | 45 to 48 | 51 to 54 at -40 C, 43 to 45 at 1.32 V | 1.025 mV |
 | slow_cold | 51 to 54 | 45 to 48 at 125 C, 46 to 49 at 1.32 V | 1.125 mV |
-| fast_cold | 47 to 50 | 43 to 46 at 125 C, 51 to 54 at 1.08 V | 0.875 mV (7 samples) |
+| fast_cold | 47 to 49 | 43 to 46 at 125 C, 51 to 54 at 1.08 V | 0.925 mV |
 | fast_hot | 43 to 46 | 47 to 50 at -40 C, 45 to 49 at 1.08 V | 1.075 mV |
 
-The figures are from `signoff sim` of the shift testbench with 8 mismatch samples at each corner (2026-12-22), against 13.0 mV before. At fast_cold the eighth sample has no figure, because its operating point failed before the first decision (see the note on that run), so the row is still open there.
+The figures are from `signoff sim` of the shift testbench with 8 mismatch samples at each corner (2026-12-22), against 13.0 mV before. The fast_cold row is from the rerun with the operating point's start on the gate_m rails (see the note on that run).
