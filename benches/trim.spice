@@ -1,17 +1,48 @@
-trim bench: comparator offset search and trip points with the trim array and dac top plates
+trim bench: comparator offset search and trip points on the dac top plates through the samplers and drivers
+.include spice/frontend.spice
 .csparam supply={vdd}
-
-* reltol 1e-5: at 1e-4 a decision within a few microvolts of the trip point can stall the timestep
-.option noinit reltol=1e-5
+.csparam reset_level={vrst}
+.option noinit
 
 * the output latch starts in a set state, since an operating point with both nand inputs high
 * settles on its metastable point and the transient then stalls resolving it
 .ic v(outp)=0 v(outn)={vdd}
 
-* supply
-vsup sup 0 {vdd}
-rsup sup vdd 1
-cw_vdd vdd 0 50f $ n-wells and rails of the cells on this supply
+* supplies and references
+* no rail capacitor on vdd: with the 1 Ohm source it is a 50 fs time constant, which stalled the
+* timestep in regeneration near the trip point ('trouble with node vdd')
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vref_source vref_in 0 {vref}
+rref vref_in vref 10
+
+* trip voltage as vrstp = vrst + vd/2 and vrstn = vrst - vd/2, through the top-plate reset switches
+vrstp_source vrstp_in 0 {vrst}
+rrstp vrstp_in vrstp 10
+vrstn_source vrstn_in 0 {vrst}
+rrstn vrstn_in vrstn 10
+
+* inputs at the common mode
+vcm_source vcm_in 0 {vcm}
+rinp vcm_in vinp 1k
+rinn vcm_in vinn 1k
+cw_inp vinp 0 15f $ input pin to sampler, 100 um of metal3
+cw_inn vinn 0 15f $ input pin to sampler, 100 um of metal3
+
+* top plates held in reset, track low, every bit low
+* the bits never move here, so one buffer a side holds them
+vlow low_in 0 0
+vhigh high_in 0 {vdd}
+xbtrack track low_in vdd 0 sg13g2_buf_4
+xbrst rst_top high_in vdd 0 sg13g2_buf_2
+xbbitp bitp low_in vdd 0 sg13g2_buf_1
+xbbitn bitn low_in vdd 0 sg13g2_buf_1
+
+* samplers, drivers and dac
+xfe vinp vinn top_mp top_lp top_mn top_ln track rst_top
++ bitp bitp bitp bitp bitp bitp bitp bitp bitp bitp
++ bitn bitn bitn bitn bitn bitn bitn bitn bitn bitn
++ vref vrstp vrstn vdd 0 frontend
 
 * comparator clock, evaluating while clk is low from 10 ns on
 vclk clk_in 0 pulse({vdd} 0 10n 0.5n 0.5n 62n 125n)
@@ -19,24 +50,6 @@ xbclk clk clk_in vdd 0 sg13g2_buf_1
 ven en_in 0 0
 xben en_n en_in vdd 0 sg13g2_buf_1
 xclkb clkb clk en_n vdd 0 sg13g2_or2_1
-
-* top plates held at vrst +- vd/2 through reset switches sized as in the sampler
-vrst vrst_in 0 {vrst}
-rrst vrst_in vrst 10
-vdp rst_p vrst dc 0
-vdn rst_n vrst dc 0
-vrg rst_top_in 0 {vdd}
-xbrg rst_top rst_top_in vdd 0 sg13g2_buf_1
-xrmp top_mp rst_top rst_p 0 sg13_lv_nmos w=4u l=0.13u
-xrlp top_lp rst_top rst_p 0 sg13_lv_nmos w=1u l=0.13u
-xrmn top_mn rst_top rst_n 0 sg13_lv_nmos w=4u l=0.13u
-xrln top_ln rst_top rst_n 0 sg13_lv_nmos w=1u l=0.13u
-
-* dac with every bottom plate at ground
-vbotp botp 0 0
-vbotn botn 0 0
-xdac top_mp top_lp top_mn top_ln botp botp botp botp botp botp botp botp botp botp botp
-+ botn botn botn botn botn botn botn botn botn botn botn 0 cdac
 
 * trim code and search unit
 vt5 t5_in 0 0
@@ -60,144 +73,253 @@ xtrim di_p di_n trim5 trim4 trim3 trim2 trim1 trim0 search vdd 0 trim_array
 xbop cmp outp vdd 0 sg13g2_buf_1
 xbon cmpn outn vdd 0 sg13g2_buf_1
 
+* one transient of clock cycles. at the end of each evaluation the run stops, outp is read, and
+* the code, the search unit and vd for the next cycle are set, so that they change on the rising
+* clock edge as the logic changes them. each cycle also gives di_p - di_n where the lat nodes start
+* to regenerate, which is nearly linear in vd and only places the bisection windows; every trip
+* point printed lies between two decisions.
 .control
-save v(outp)
+save v(outp) v(di_p) v(di_n) v(xcmp.lat_p) v(xcmp.lat_n)
 let half = supply / 2
-let code = 0
-let rest = 0
-let bit = 0
-let weight = 0
-let ones = 0
-let vote = 0
+let period = 125n
+let cycles_max = 60
+let stop_at = 92.5n
+let cycle = 0
+let phase = 0
+let done = 0
+let failed = 0
+
+let code = 32
+let search_on = 1
+let vd = 0
 let decision = 0
-let time_at = 0
-let job = 0
+let last = 0
+let rest = 0
+let di_diff = 0
+
+let bit = 5
+let found = 0
+
+let steps = 0
+let steps_left = 0
 let low = 0
 let high = 0
-let middle = 0
-let step = 0
-let steps = 0
+let width = 0
+let resolution = 0
 let moved_low = 0
 let moved_high = 0
-let found = 0
-let trips = vector(4)
+let shifts = 0
+let trip = 0
 
-* search as the logic runs it: per bit a trial, seven decisions at the rising clock edges,
-* and a majority of outp = 1 clears the bit
+let fit_n = 0
+let fit_x = 0
+let fit_f = 0
+let fit_xx = 0
+let fit_xf = 0
+let gain_found = 0
+let zero_found = 0
+let latch_found = 0
+let latch_slope = 0
+let zero_top = 0
+let trip_found = 0
+let trip_top = 0
+let trip_bottom = 0
+let trip_middle = 0
+let gain_top = 0
+let gain_guess = 0
+let probes = 0
+let probe_x = 0
+let probe_f = 0
+let zero_guess = 0
+let step_mv = 0
+let predicted = 0
+
 alter vse dc = supply
-let bit = 5
-while bit >= 0
-  let weight = 2 ^ bit
-  let code = code + weight
-  let rest = code
-  alter vt0 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt1 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt2 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt3 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt4 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt5 dc = supply * (rest % 2)
-  tran 1n 822.5n
-  let ones = 0
-  let vote = 1
-  while vote <= 7
-    let time_at = 72.4n + (vote - 1) * 125n
-    meas tran decision find v(outp) at=$&time_at
-    if decision > half
-      let ones = ones + 1
-    end
-    let vote = vote + 1
-  end
-  if ones >= 4
-    let code = code - weight
-  end
-  destroy
-  let bit = bit - 1
-end
-let found = code
+alter vt5 dc = supply
+stop when time = $&stop_at
+tran 0.1n 7.6u 0 20n
 
-* trip points by bisection: code 32 with the search unit, then the found code, 63 and 0 without it.
-* the output latch holds a decision, so it is read 25 ns into the first evaluation instead of at
-* the clock edge. the 0.1 ns step limit keeps the step below the latch's regeneration time constant,
-* since steps near it can stall the timestep at decisions close to the trip point.
-let job = 0
-while job < 4
-  if job = 0
-    let code = 32
-    let low = -0.08
-    let high = 0.08
-    let steps = 12
+while cycle < cycles_max
+  let last = length(v(outp)) - 1
+  if abs(time[last] - stop_at) > 1n
+    echo error: the transient stopped before the end of the cycle
+    let failed = 1
+    break
   end
-  if job = 1
-    alter vse dc = 0
-    let code = found
-    let low = -0.008
-    let high = 0.008
-    let steps = 9
-  end
-  if job = 2
-    let code = 63
-    let low = trips[0] - 0.15
-    let high = trips[0] + 0.005
-    let steps = 11
-  end
-  if job = 3
-    let code = 0
-    let low = trips[0] - 0.005
-    let high = trips[0] + 0.15
-    let steps = 11
-  end
-  let rest = code
-  alter vt0 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt1 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt2 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt3 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt4 dc = supply * (rest % 2)
-  let rest = floor(rest / 2)
-  alter vt5 dc = supply * (rest % 2)
-  let moved_low = 0
-  let moved_high = 0
-  let step = 0
-  while step < steps
-    let middle = (low + high) / 2
-    alter vdp dc = middle / 2
-    alter vdn dc = -middle / 2
-    tran 0.1n 35n
-    meas tran decision find v(outp) at=34.9n
-    if decision > half
-      let high = middle
-      let moved_high = 1
+  let decision = v(outp)[last]
+  let lat_mean = (v(xcmp.lat_p) + v(xcmp.lat_n)) / 2
+  let di_split = v(di_p) - v(di_n)
+  meas tran regeneration when lat_mean = 0.1 rise=last
+  meas tran di_diff find di_split at=$&regeneration
+  let cycle = cycle + 1
+  echo trace $&cycle $&phase $&code $&search_on $&vd $&decision $&di_diff
+
+  * search as the logic runs it, one trial a bit, outp = 1 clearing the bit
+  if phase = 0
+    if decision < half
+      let found = code
+    end
+    let bit = bit - 1
+    if bit >= 0
+      let code = found + 2 ^ bit
     else
-      let low = middle
-      let moved_low = 1
+      let phase = 1
+      let code = found
+      let search_on = 0
+      let low = -1.6m
+      let high = 1.6m
+      let resolution = 0.05m
+      let steps = 6
+      let steps_left = steps
+      let moved_low = 0
+      let moved_high = 0
+      let shifts = 0
+      let vd = (low + high) / 2
     end
-    destroy
-    let step = step + 1
+  else
+    * bisection, phases 1, 3, 5 and 7, with the window moved on when every decision went one way
+    if phase % 2 = 1
+      if decision > half
+        let high = vd
+        let moved_high = 1
+      else
+        let low = vd
+        let moved_low = 1
+      end
+      if phase = 1
+        let fit_n = fit_n + 1
+        let fit_x = fit_x + vd
+        let fit_f = fit_f + di_diff
+        let fit_xx = fit_xx + vd * vd
+        let fit_xf = fit_xf + vd * di_diff
+      end
+      let steps_left = steps_left - 1
+      if steps_left = 0
+        if moved_low = 1 and moved_high = 1
+          let trip = (low + high) / 2
+        else
+          let shifts = shifts + 1
+          if shifts > 6
+            let failed = 1
+            let done = 1
+          end
+          let width = resolution * 2 ^ steps
+          if moved_high = 0
+            let high = low + width
+            let moved_low = 1
+          else
+            let low = high - width
+            let moved_high = 1
+          end
+          let steps_left = steps
+        end
+      end
+      if steps_left > 0
+        let vd = (low + high) / 2
+      else
+        if phase = 1
+          let trip_found = trip
+          let gain_found = (fit_n * fit_xf - fit_x * fit_f) / (fit_n * fit_xx - fit_x * fit_x)
+          let zero_found = (fit_x - fit_f / gain_found) / fit_n
+          let latch_found = trip_found - zero_found
+          let phase = 2
+          let code = 63
+          let vd = trip_found - (63 - found) * 2.2m
+        end
+        if phase = 3
+          let trip_top = trip
+          let step_mv = (trip_found - trip_top) / (63 - found)
+          let latch_slope = (trip_top - zero_top - latch_found) / (63 - found)
+          let phase = 4
+          let code = 0
+          let gain_guess = gain_found + (gain_found - gain_top) * found / (63 - found)
+          let vd = trip_found + found * step_mv
+        end
+        if phase = 5
+          let trip_bottom = trip
+          let phase = 6
+          let code = 32
+          let search_on = 1
+          let gain_guess = gain_found
+          let vd = trip_found + (found - 31.5) * step_mv
+        end
+        if phase = 7
+          let trip_middle = trip
+          let done = 1
+        end
+      end
+    else
+      * probes, phases 2, 4 and 6: the zero of di_diff, moved by the latch's share found at the
+      * found code, sets a window of 0.8 mV with 0.2 mV steps
+      if phase = 2 and probes = 0
+        let probes = 1
+        let probe_x = vd
+        let probe_f = di_diff
+        let vd = vd - di_diff / gain_found
+      else
+        if phase = 2
+          let gain_top = (di_diff - probe_f) / (vd - probe_x)
+          let gain_guess = gain_top
+        end
+        let zero_guess = vd - di_diff / gain_guess
+        let predicted = zero_guess + latch_found + latch_slope * (code - found)
+        let resolution = 0.2m
+        let steps = 2
+        * the latch's share grows with the distance from the found code, by 0.6 to 1% of it in the
+        * first samples, so the end codes get a first guess of 0.8% before code 63 measures it
+        if phase = 2
+          let zero_top = zero_guess
+          let predicted = predicted + 0.008 * (zero_guess - zero_found)
+        end
+        let phase = phase + 1
+        let steps_left = steps
+        let low = predicted - resolution * 2 ^ (steps - 1)
+        let high = predicted + resolution * 2 ^ (steps - 1)
+        let moved_low = 0
+        let moved_high = 0
+        let shifts = 0
+        let vd = (low + high) / 2
+      end
+    end
   end
-  if moved_low = 0
-    echo error: trip point below the bisection window
+
+  if done = 1
+    break
   end
-  if moved_high = 0
-    echo error: trip point above the bisection window
-  end
-  let trips[job] = (low + high) / 2
-  let job = job + 1
+  let rest = code
+  alter vt0 dc = supply * (rest % 2)
+  let rest = floor(rest / 2)
+  alter vt1 dc = supply * (rest % 2)
+  let rest = floor(rest / 2)
+  alter vt2 dc = supply * (rest % 2)
+  let rest = floor(rest / 2)
+  alter vt3 dc = supply * (rest % 2)
+  let rest = floor(rest / 2)
+  alter vt4 dc = supply * (rest % 2)
+  let rest = floor(rest / 2)
+  alter vt5 dc = supply * (rest % 2)
+  alter vse dc = supply * search_on
+  alter vrstp_source dc = reset_level + vd / 2
+  alter vrstn_source dc = reset_level - vd / 2
+  let stop_at = stop_at + period
+  stop when time = $&stop_at
+  resume
 end
 
-let raw_offset_mv = 1000 * trips[0]
-let residual_mv = 1000 * abs(trips[1])
-let range_mv = 1000 * abs(trips[2] - trips[0])
-if abs(trips[3] - trips[0]) < abs(trips[2] - trips[0])
-  let range_mv = 1000 * abs(trips[3] - trips[0])
+if done = 1 and failed = 0
+  let trim_code = found
+  let raw_offset_mv = 1000 * trip_middle
+  let residual_mv = 1000 * abs(trip_found)
+  let reach_top_mv = 1000 * abs(trip_top - trip_middle)
+  let reach_bottom_mv = 1000 * abs(trip_bottom - trip_middle)
+  let range_mv = reach_top_mv
+  if reach_bottom_mv < reach_top_mv
+    let range_mv = reach_bottom_mv
+  end
+  let decisions = cycle
+  print trim_code raw_offset_mv residual_mv reach_top_mv reach_bottom_mv range_mv decisions
+else
+  echo error: a trip point was not bracketed within the decisions allowed, so no figure is printed
 end
-let trim_code = found
-print trim_code raw_offset_mv residual_mv range_mv
+rusage time totaltime
 .endc
