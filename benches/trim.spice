@@ -9,8 +9,7 @@ trim bench: comparator offset search and trip points on the dac top plates throu
 .ic v(outp)=0 v(outn)={vdd}
 
 * supplies and references
-* no rail capacitor on vdd: with the 1 Ohm source it is a 50 fs time constant, which stalled the
-* timestep in regeneration near the trip point ('trouble with node vdd')
+* no rail capacitor on vdd, whose 50 fs time constant with the 1 Ohm source only stiffens the run
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vref_source vref_in 0 {vref}
@@ -88,6 +87,8 @@ let cycle = 0
 let phase = 0
 let done = 0
 let failed = 0
+let restarts = 0
+let stalled = 0
 
 let code = 32
 let search_on = 1
@@ -134,153 +135,177 @@ let zero_guess = 0
 let step_mv = 0
 let predicted = 0
 
+* the 0.5 ns step limit keeps a step from leaping over the linear integration ramp into the
+* regeneration, which stalled the timestep ('trouble with node vdd') at slow_cold_bcs
 alter vse dc = supply
 alter vt5 dc = supply
 stop when time = $&stop_at
-tran 0.1n 7.6u 0 20n
+tran 0.1n 7.6u 0 0.5n
 
 while cycle < cycles_max
   let last = length(v(outp)) - 1
+  let stalled = 0
   if abs(time[last] - stop_at) > 1n
-    echo error: the transient stopped before the end of the cycle
-    let failed = 1
-    break
+    let stalled = 1
   end
-  let decision = v(outp)[last]
-  let lat_mean = (v(xcmp.lat_p) + v(xcmp.lat_n)) / 2
-  let di_split = v(di_p) - v(di_n)
-  meas tran regeneration when lat_mean = 0.1 rise=last
-  meas tran di_diff find di_split at=$&regeneration
-  let cycle = cycle + 1
-  echo trace $&cycle $&phase $&code $&search_on $&vd $&decision $&di_diff
 
-  * search as the logic runs it, one trial a bit, outp = 1 clearing the bit
-  if phase = 0
-    if decision < half
-      let found = code
+  * a cycle whose transient stopped early runs again in a new transient, with vd moved by 0.4 of
+  * the resolution, which stays inside the bracket, and its decision counts at the vd that was run
+  if stalled = 1
+    let restarts = restarts + 1
+    echo note: the cycle after decision $&cycle stopped early and runs again from an operating point
+    if restarts > 3
+      echo error: the transient stalled more than three times
+      let failed = 1
+      break
     end
-    let bit = bit - 1
-    if bit >= 0
-      let code = found + 2 ^ bit
-    else
-      let phase = 1
-      let code = found
-      let search_on = 0
-      let low = -1.6m
-      let high = 1.6m
-      let resolution = 0.05m
-      let steps = 6
-      let steps_left = steps
-      let moved_low = 0
-      let moved_high = 0
-      let shifts = 0
-      let vd = (low + high) / 2
+    if restarts = 1
+      let vd = vd + 0.4 * resolution
+    end
+    if restarts = 2
+      let vd = vd - 0.8 * resolution
+    end
+    if restarts = 3
+      let vd = vd + 0.2 * resolution
     end
   else
-    * bisection, phases 1, 3, 5 and 7, with the window moved on when every decision went one way
-    if phase % 2 = 1
-      if decision > half
-        let high = vd
-        let moved_high = 1
+    let decision = v(outp)[last]
+    let lat_mean = (v(xcmp.lat_p) + v(xcmp.lat_n)) / 2
+    let di_split = v(di_p) - v(di_n)
+    meas tran regeneration when lat_mean = 0.1 rise=last
+    meas tran di_diff find di_split at=$&regeneration
+    let cycle = cycle + 1
+    echo trace $&cycle $&phase $&code $&search_on $&vd $&decision $&di_diff
+
+    * search as the logic runs it, one trial a bit, outp = 1 clearing the bit
+    if phase = 0
+      if decision < half
+        let found = code
+      end
+      let bit = bit - 1
+      if bit >= 0
+        let code = found + 2 ^ bit
       else
-        let low = vd
-        let moved_low = 1
-      end
-      if phase = 1
-        let fit_n = fit_n + 1
-        let fit_x = fit_x + vd
-        let fit_f = fit_f + di_diff
-        let fit_xx = fit_xx + vd * vd
-        let fit_xf = fit_xf + vd * di_diff
-      end
-      let steps_left = steps_left - 1
-      if steps_left = 0
-        if moved_low = 1 and moved_high = 1
-          let trip = (low + high) / 2
-        else
-          let shifts = shifts + 1
-          if shifts > 6
-            let failed = 1
-            let done = 1
-          end
-          let width = resolution * 2 ^ steps
-          if moved_high = 0
-            let high = low + width
-            let moved_low = 1
-          else
-            let low = high - width
-            let moved_high = 1
-          end
-          let steps_left = steps
-        end
-      end
-      if steps_left > 0
-        let vd = (low + high) / 2
-      else
-        if phase = 1
-          let trip_found = trip
-          let gain_found = (fit_n * fit_xf - fit_x * fit_f) / (fit_n * fit_xx - fit_x * fit_x)
-          let zero_found = (fit_x - fit_f / gain_found) / fit_n
-          let latch_found = trip_found - zero_found
-          let phase = 2
-          let code = 63
-          let vd = trip_found - (63 - found) * 2.2m
-        end
-        if phase = 3
-          let trip_top = trip
-          let step_mv = (trip_found - trip_top) / (63 - found)
-          let latch_slope = (trip_top - zero_top - latch_found) / (63 - found)
-          let phase = 4
-          let code = 0
-          let gain_guess = gain_found + (gain_found - gain_top) * found / (63 - found)
-          let vd = trip_found + found * step_mv
-        end
-        if phase = 5
-          let trip_bottom = trip
-          let phase = 6
-          let code = 32
-          let search_on = 1
-          let gain_guess = gain_found
-          let vd = trip_found + (found - 31.5) * step_mv
-        end
-        if phase = 7
-          let trip_middle = trip
-          let done = 1
-        end
-      end
-    else
-      * probes, phases 2, 4 and 6: the zero of di_diff, moved by the latch's share found at the
-      * found code, sets a window of 0.8 mV with 0.2 mV steps
-      if phase = 2 and probes = 0
-        let probes = 1
-        let probe_x = vd
-        let probe_f = di_diff
-        let vd = vd - di_diff / gain_found
-      else
-        if phase = 2
-          let gain_top = (di_diff - probe_f) / (vd - probe_x)
-          let gain_guess = gain_top
-        end
-        let zero_guess = vd - di_diff / gain_guess
-        let predicted = zero_guess + latch_found + latch_slope * (code - found)
-        let resolution = 0.2m
-        let steps = 2
-        * the latch's share grows with the distance from the found code, by 0.6 to 1% of it in the
-        * first samples, so the end codes get a first guess of 0.8% before code 63 measures it
-        if phase = 2
-          let zero_top = zero_guess
-          let predicted = predicted + 0.008 * (zero_guess - zero_found)
-        end
-        let phase = phase + 1
+        let phase = 1
+        let code = found
+        let search_on = 0
+        let low = -1.6m
+        let high = 1.6m
+        let resolution = 0.05m
+        let steps = 6
         let steps_left = steps
-        let low = predicted - resolution * 2 ^ (steps - 1)
-        let high = predicted + resolution * 2 ^ (steps - 1)
         let moved_low = 0
         let moved_high = 0
         let shifts = 0
         let vd = (low + high) / 2
       end
+    else
+      * bisection, phases 1, 3, 5 and 7, with the window moved on when every decision went one way
+      if phase % 2 = 1
+        if decision > half
+          let high = vd
+          let moved_high = 1
+        else
+          let low = vd
+          let moved_low = 1
+        end
+        if phase = 1
+          let fit_n = fit_n + 1
+          let fit_x = fit_x + vd
+          let fit_f = fit_f + di_diff
+          let fit_xx = fit_xx + vd * vd
+          let fit_xf = fit_xf + vd * di_diff
+        end
+        let steps_left = steps_left - 1
+        if steps_left = 0
+          if moved_low = 1 and moved_high = 1
+            let trip = (low + high) / 2
+          else
+            let shifts = shifts + 1
+            if shifts > 6
+              let failed = 1
+              let done = 1
+            end
+            let width = resolution * 2 ^ steps
+            if moved_high = 0
+              let high = low + width
+              let moved_low = 1
+            else
+              let low = high - width
+              let moved_high = 1
+            end
+            let steps_left = steps
+          end
+        end
+        if steps_left > 0
+          let vd = (low + high) / 2
+        else
+          if phase = 1
+            let trip_found = trip
+            let gain_found = (fit_n * fit_xf - fit_x * fit_f) / (fit_n * fit_xx - fit_x * fit_x)
+            let zero_found = (fit_x - fit_f / gain_found) / fit_n
+            let latch_found = trip_found - zero_found
+            let phase = 2
+            let code = 63
+            let vd = trip_found - (63 - found) * 2.2m
+          end
+          if phase = 3
+            let trip_top = trip
+            let step_mv = (trip_found - trip_top) / (63 - found)
+            let latch_slope = (trip_top - zero_top - latch_found) / (63 - found)
+            let phase = 4
+            let code = 0
+            let gain_guess = gain_found + (gain_found - gain_top) * found / (63 - found)
+            let vd = trip_found + found * step_mv
+          end
+          if phase = 5
+            let trip_bottom = trip
+            let phase = 6
+            let code = 32
+            let search_on = 1
+            let gain_guess = gain_found
+            let vd = trip_found + (found - 31.5) * step_mv
+          end
+          if phase = 7
+            let trip_middle = trip
+            let done = 1
+          end
+        end
+      else
+        * probes, phases 2, 4 and 6: the zero of di_diff, moved by the latch's share found at the
+        * found code, sets a window of 0.8 mV with 0.2 mV steps
+        if phase = 2 and probes = 0
+          let probes = 1
+          let probe_x = vd
+          let probe_f = di_diff
+          let vd = vd - di_diff / gain_found
+        else
+          if phase = 2
+            let gain_top = (di_diff - probe_f) / (vd - probe_x)
+            let gain_guess = gain_top
+          end
+          let zero_guess = vd - di_diff / gain_guess
+          let predicted = zero_guess + latch_found + latch_slope * (code - found)
+          let resolution = 0.2m
+          let steps = 2
+          * the latch's share grows with the distance from the found code, by 0.6 to 1% of it in the
+          * first samples, so the end codes get a first guess of 0.8% before code 63 measures it
+          if phase = 2
+            let zero_top = zero_guess
+            let predicted = predicted + 0.008 * (zero_guess - zero_found)
+          end
+          let phase = phase + 1
+          let steps_left = steps
+          let low = predicted - resolution * 2 ^ (steps - 1)
+          let high = predicted + resolution * 2 ^ (steps - 1)
+          let moved_low = 0
+          let moved_high = 0
+          let shifts = 0
+          let vd = (low + high) / 2
+        end
+      end
     end
+
   end
 
   if done = 1
@@ -301,9 +326,16 @@ while cycle < cycles_max
   alter vse dc = supply * search_on
   alter vrstp_source dc = reset_level + vd / 2
   alter vrstn_source dc = reset_level - vd / 2
-  let stop_at = stop_at + period
-  stop when time = $&stop_at
-  resume
+  if stalled = 1
+    delete all
+    let stop_at = 92.5n
+    stop when time = $&stop_at
+    tran 0.1n 7.6u 0 0.5n
+  else
+    let stop_at = stop_at + period
+    stop when time = $&stop_at
+    resume
+  end
 end
 
 if done = 1 and failed = 0
