@@ -43,8 +43,10 @@ xfe vinp vinn top_mp top_lp top_mn top_ln track rst_top
 + bitn bitn bitn bitn bitn bitn bitn bitn bitn bitn
 + vref vrstp vrstn vdd 0 frontend
 
-* comparator clock, evaluating while clk is low from 10 ns on
-vclk clk_in 0 pulse({vdd} 0 10n 0.5n 0.5n 62n 125n)
+* comparator clock, evaluating while clk is low. the cycle is 40 ns, since every time point of the
+* run is at most 0.1 ns apart: 18 ns of evaluation hold a decision at every corner, and 21 ns of
+* reset settle the top plates after a change of vd
+vclk clk_in 0 pulse({vdd} 0 2n 0.5n 0.5n 18n 40n)
 xbclk clk clk_in vdd 0 sg13g2_buf_1
 ven en_in 0 0
 xben en_n en_in vdd 0 sg13g2_buf_1
@@ -80,9 +82,9 @@ xbon cmpn outn vdd 0 sg13g2_buf_1
 .control
 save v(outp) v(di_p) v(di_n) v(xcmp.lat_p) v(xcmp.lat_n)
 let half = supply / 2
-let period = 125n
+let period = 40n
 let cycles_max = 60
-let stop_at = 92.5n
+let stop_at = 24n
 let cycle = 0
 let phase = 0
 let done = 0
@@ -135,12 +137,13 @@ let zero_guess = 0
 let step_mv = 0
 let predicted = 0
 
-* the 0.5 ns step limit keeps a step from leaping over the linear integration ramp into the
-* regeneration, which stalled the timestep ('trouble with node vdd') at slow_cold_bcs
+* the 0.1 ns step limit keeps the step below the latch's regeneration time constant. with 0.5 ns a
+* step could leap over the nearly linear integration ramp into the regeneration, and the run
+* stopped with 'trouble with node vdd' at both fast_hot_low and slow_cold_bcs
 alter vse dc = supply
 alter vt5 dc = supply
 stop when time = $&stop_at
-tran 0.1n 7.6u 0 0.5n
+tran 0.1n 2.44u 0 0.1n
 
 while cycle < cycles_max
   let last = length(v(outp)) - 1
@@ -328,9 +331,9 @@ while cycle < cycles_max
   alter vrstn_source dc = reset_level - vd / 2
   if stalled = 1
     delete all
-    let stop_at = 92.5n
+    let stop_at = 24n
     stop when time = $&stop_at
-    tran 0.1n 7.6u 0 0.5n
+    tran 0.1n 2.44u 0 0.1n
   else
     let stop_at = stop_at + period
     stop when time = $&stop_at
