@@ -65,3 +65,179 @@ Findings
      - hides a broken calibration
      - convert raises the threshold of the inn input device by 30 mV, which needs a trim code above mid-scale, with the code limits unchanged. At typ the logic found code 48 and all four codes were exact.
      - convert at every corner (trim_code and the codes)
+
+Crossing corners
+----------------
+
+The corners of the sign-off configuration move transistors and passives together. The crossings configuration pairs them the other way and covers the supply and temperature ends that no sign-off corner combines, and runs the short benches there (settle, trim, shift and noise, with 8 mismatch samples for trim and shift). Every crossing case is a row of its own, with the limit of the matching row of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 8 8 10 46
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+     - Case
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 125 C
+     - bcs
+     - fast and hot at the low supply
+   * - slow_cold_bcs
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+     - weakest trim reach: lowest ID/gm of the input pair with the smallest MIM units
+   * - fast_hot_wcs
+     - ff
+     - 1.32 V
+     - 125 C
+     - wcs
+     - coarsest trim step: highest ID/gm with the largest MIM units
+
+Slow transistors hot with bcs passives were not made a corner. The trim reach is smaller cold than hot at ss, the settling is slowest with wcs capacitors (slow_hot), and the noise is largest with fast transistors hot, so that pairing bounds no row. At ff and 125 C with wcs capacitors the reach was 75.6 mV at 1.08 V against 87.0 mV at 1.32 V (trim, no mismatch, 1.26 um units), so the coarsest step is at 1.32 V.
+
+The table gives the worst figure over the 8 mismatch samples of trim and shift, from one run of the crossings configuration on the schematic with estimated wire loads (2026-12-22). The trim figures are from the trim array with 1.28 um units. The shift figures come from the shift testbench as it stands, with ideal sources in place of the drivers and a trim code that is found once and kept, so the drift rows show the case of R1 and stay listed as open until the tracking is in that testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 7 17 20 8 8 26
+
+   * - Corner
+     - Bench
+     - Figure
+     - Worst
+     - Limit
+     - Met
+     - Run
+   * - fast_hot_low
+     - settle
+     - error_lsb
+     - 0.047 LSB
+     - 0.5 LSB
+     - yes
+     - crossings
+   * - fast_hot_low
+     - trim
+     - residual_mv
+     - 0.88 mV
+     - 2 mV
+     - yes
+     - crossings, 8 samples
+   * - fast_hot_low
+     - trim
+     - range_mv
+     - 67.7 mV
+     - 45 mV
+     - yes
+     - crossings, 8 samples
+   * - fast_hot_low
+     - noise
+     - input_noise_uv
+     - 189 uV
+     - 500 uV
+     - yes
+     - crossings
+   * - fast_hot_low
+     - shift
+     - residual_mv
+     - 0.98 mV
+     - 2 mV
+     - yes
+     - crossings, 8 samples
+   * - fast_hot_low
+     - shift
+     - residual_drift_mv
+     - 7.8 mV
+     - 2 mV
+     - no
+     - crossings, 8 samples
+   * - slow_cold_bcs
+     - settle
+     - error_lsb
+     - 0.0047 LSB
+     - 0.5 LSB
+     - yes
+     - crossings
+   * - slow_cold_bcs
+     - trim
+     - residual_mv
+     - 0.68 mV
+     - 2 mV
+     - yes
+     - crossings, 8 samples
+   * - slow_cold_bcs
+     - trim
+     - range_mv
+     - 46.6 mV
+     - 45 mV
+     - yes
+     - crossings, 8 samples
+   * - slow_cold_bcs
+     - noise
+     - input_noise_uv
+     - 106 uV
+     - 500 uV
+     - yes
+     - crossings
+   * - slow_cold_bcs
+     - shift
+     - residual_mv
+     - 1.02 mV
+     - 2 mV
+     - yes
+     - crossings, 8 samples
+   * - slow_cold_bcs
+     - shift
+     - residual_drift_mv
+     - 13.5 mV
+     - 2 mV
+     - no
+     - crossings, 8 samples
+   * - fast_hot_wcs
+     - settle
+     - error_lsb
+     - 0.053 LSB
+     - 0.5 LSB
+     - yes
+     - crossings
+   * - fast_hot_wcs
+     - trim
+     - residual_mv
+     - 1.18 mV
+     - 2 mV
+     - yes
+     - crossings, 8 samples
+   * - fast_hot_wcs
+     - trim
+     - range_mv
+     - 88.4 mV (step 2.83 mV at 89.0 mV)
+     - 45 mV
+     - yes
+     - crossings, 8 samples
+   * - fast_hot_wcs
+     - noise
+     - input_noise_uv
+     - 190 uV
+     - 500 uV
+     - yes
+     - crossings
+   * - fast_hot_wcs
+     - shift
+     - residual_mv
+     - 1.61 mV
+     - 2 mV
+     - yes
+     - crossings, 8 samples
+   * - fast_hot_wcs
+     - shift
+     - residual_drift_mv
+     - 6.7 mV
+     - 2 mV
+     - no
+     - crossings, 8 samples
