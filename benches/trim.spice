@@ -74,11 +74,12 @@ xtrim di_p di_n trim5 trim4 trim3 trim2 trim1 trim0 search vdd 0 trim_array
 xbop cmp outp vdd 0 sg13g2_buf_1
 xbon cmpn outn vdd 0 sg13g2_buf_1
 
-* one transient of clock cycles. at the end of each evaluation the run stops, outp is read, and
-* the code, the search unit and vd for the next cycle are set, so that they change on the rising
-* clock edge as the logic changes them. each cycle also gives di_p - di_n where the lat nodes start
-* to regenerate, which is nearly linear in vd and only places the bisection windows; every trip
-* point printed lies between two decisions.
+* one transient of clock cycles. 3 ns into each reset the run stops, outp is read (the output
+* latch holds it through the reset), and the code, the search unit and vd for the next cycle are
+* set. they change while the reset holds di at ground, so an opened trim unit keeps no charge from
+* the last decision. each cycle also gives di_p - di_n where the lat nodes start to regenerate,
+* which is nearly linear in vd and only places the bisection windows. every trip point printed
+* lies between two decisions.
 .control
 save v(outp) v(di_p) v(di_n) v(xcmp.lat_p) v(xcmp.lat_n)
 let half = supply / 2
@@ -180,7 +181,8 @@ while cycle < cycles_max
     let cycle = cycle + 1
     echo trace $&cycle $&phase $&code $&search_on $&vd $&decision $&di_diff
 
-    * search as the logic runs it, one trial a bit, outp = 1 clearing the bit
+    * search with one decision a trial, outp = 1 clearing the bit. the logic's vote of seven
+    * decisions only averages noise, which a transient does not have
     if phase = 0
       if decision < half
         let found = code
