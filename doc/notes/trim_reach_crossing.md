@@ -7,6 +7,6 @@ The reach grows with the unit area at a little over half its rate, while the ste
 | Unit | slow_cold_bcs reach | fast_hot_wcs reach and step | Run |
 |---|---|---|---|
 | 1.26 um | 46.0 mV; 46.0 and 45.8 mV in mismatch samples 1 and 3 | 87.0 mV, 2.76 mV | trim, no mismatch, and two samples at slow_cold_bcs |
-| 1.28 um | 46.6 to 47.0 mV | FAST_HOT_WCS | trim, 8 mismatch samples each |
+| 1.28 um | 46.6 to 47.0 mV | 88.4 to 89.0 mV, 2.83 mV at most | trim in the crossings run, 8 mismatch samples each |
 
 Every trim unit (both banks and the search unit) is now 1.28 x 1.28 um (2.7 fF, 14% more area than 1.2 um), which leaves more than 1.5 mV of reach above the limit at slow_cold_bcs. At ff and 125 C with wcs capacitors the reach was lower at 1.08 V (75.6 mV with 1.26 um units) than at 1.32 V, so fast_hot_wcs holds the coarsest step. Both crossings are rows of crossings.toml.
