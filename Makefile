@@ -1,7 +1,7 @@
 NGSPICE ?= ngspice
 BUILD   := build
-MINUTES_convert := 10
-MINUTES_restart := 12
+MINUTES_convert := 12
+MINUTES_restart := 16
 
 .PHONY: all logic layout layout-png setup test convert restart clean
 

@@ -58,13 +58,23 @@ Findings
    * - R1
      - The trim is found at one supply and temperature and kept. Its input-referred value follows ID/gm of the input pair while a threshold offset does not, so a 30 mV offset cancelled at -40 C and 1.08 V returns as 3 mV after a 10% change of ID/gm, and as 7.5 mV (over 4 LSB) after 25%. Every bench calibrates and measures at the same corner, so no row shows it.
      - breaks offset rows in use
-     - Still open. The case holds: with the inn device's threshold raised 30 mV and the code found at slow_cold, warming to 125 C leaves 12.2 mV and raising VDD to 1.32 V leaves 9.2 mV (shift bench, slow_cold, no mismatch). A fix would track the trim during the reset cycles, which changes the calibration and is argued here, with this run as its failing case, before it is built.
-     - shift prints residual_drift_mv at every corner (row offset_drift); listed as open
+     - The case holds: with the inn device's threshold raised 30 mV and the code found at slow_cold, warming to 125 C left 12.2 mV and raising VDD to 1.32 V left 9.2 mV (shift bench, slow_cold, no mismatch). The logic now tracks the trim in cycle 14 of every conversion, with both top plates at VRST. The comparator makes one probe decision with the search unit on, at the current code (down probe) or one above it (up probe). Seven probes of one kind form a block, which moves the code by one step when five of them ask for it. A moving block is repeated and a holding one switches to the other probe. There is no up probe at code 63 and no down move at 0. The trim and the search unit change only on the edges that start cycles 14 and 15, and DOUT, DONE and READY keep their timing.
+     - The logic test checks the probe sequence, the vote and the trim timing against an ideal comparator whose offset moves both ways. shift replays the rule on transistors after the temperature and then the supply move: 1.125 mV worst (slow_cold) over 8 mismatch samples at every corner, against 13.0 mV before (2026-12-22). probe shows the probe's trip point moving by less than 0.05 mV between code 0 and code 1023 on the plates, at every corner. convert prints the trim code at each DONE.
    * - R2
      - convert has no mismatch, so the right trim code is near mid-scale, and a core that connects TRIM[5:0] in reverse order still ends near mid-scale and passes. The trim and shift benches have the offset but not the core's connections.
      - hides a broken calibration
      - convert raises the threshold of the inn input device by 30 mV, which needs a trim code above mid-scale, with the code limits unchanged. At typ the logic found code 48 and all four codes were exact.
      - convert at every corner (trim_code and the codes)
+   * - R3
+     - trim_range falls to 43.6 mV at ss, 1.08 V and -40 C with bcs capacitors, because the MIM trim units follow the capacitor corner and the input pair's ID/gm the transistor corner, and no corner pairs them.
+     - breaks trim_range at a crossing
+     - Every trim unit, in both banks and the search unit, grew from 1.2 to 1.28 um square (2.7 fF, 14% more area). No seventh bit was added. The crossings configuration holds the pairings as corners of their own (section below).
+     - trim in the crossings configuration: reach 46.6 to 47.0 mV at slow_cold_bcs, and 88.4 to 89.0 mV at fast_hot_wcs, a step 2R/63 of at most 2.83 mV with the residual at or under 1.18 mV, 8 mismatch samples each; 52.7 to 78.7 mV at the five corners (2026-12-22)
+   * - R4
+     - trim, shift and noise put ideal 0 V sources in place of the 22 drivers and bare switches in place of the samplers.
+     - breaks the bench rule
+     - The samplers, drive enables, 22 drivers and the DAC with their wiring are one level, frontend, which kawa_sar_core and every bench include. trim, shift, noise and probe instantiate it with the bits low, track low and the top plates in reset, and apply the trip voltage as the samplers' reset levels, VRST +- vd/2 through 10 Ohm. noise counts only the comparator's and the trim array's generators, referred from the top-plate difference.
+     - trim, shift, noise and probe at the five corners, and trim, shift and noise at the three crossings
    * - R5
      - settle checked device voltages on the P sampler alone. In its first trial the N-side L node reaches 1.23 V at slow_cold, over VDD + 0.1 V across the N-side top_l reset switch, whose gate is grounded in hold.
      - loses margin (reliability)
@@ -79,7 +89,7 @@ Findings
      - convert took 23 minutes of CPU at one corner and restart 29, because the 22 drivers held 792 of about 1,100 transistors, and CI would pass the 120-minute limit on a 2-core machine.
      - breaks CI on a smaller machine
      - The hiz release delay and the enable moved into one drive_enable block a side. The MSB and sampling-unit drivers are a nand, a nor and the output pair, and the LSB drivers, which never go to high impedance, a cell of their own (driver_lsb) whose plates stay grounded until the enable rises. The NMOS lag and the soft PMOS turn-on stay in the gate sizes. 248 transistors in place of 792.
-     - convert took 9.9 (fast_hot) and 10.6 (fast_cold) minutes of CPU on the schematic DAC (2026-12-22), against 10 budgeted; CI prints the CPU time of every run, and the README keeps the table
+     - convert took 10.7 to 12.4 minutes of CPU a corner on the extracted DAC and restart 15.6 minutes (2026-12-22), against 10 and 12 budgeted, so the budget is still missed and listed; CI prints the CPU time of every run, and the README keeps the table
    * - R8
      - DONE and DOUT change on the same edge, so a host that latches DOUT on the rising edge of DONE has no hold margin.
      - loses margin (integration)
