@@ -137,7 +137,7 @@ The corners of the sign-off configuration move transistors and passives together
 
 Slow transistors hot with bcs passives were not made a corner. The trim reach is smaller cold than hot at ss, the settling is slowest with wcs capacitors (slow_hot), and the noise is largest with fast transistors hot, so that pairing bounds no row. At ff and 125 C with wcs capacitors the reach was 75.6 mV at 1.08 V against 87.0 mV at 1.32 V (trim, no mismatch, 1.26 um units), so the coarsest step is at 1.32 V.
 
-The table gives the worst figure over the 8 mismatch samples of trim and shift, from one run of the crossings configuration on the schematic with estimated wire loads (2026-12-22). The trim figures are from the trim array with 1.28 um units. The shift figures come from the shift testbench as it stands, with ideal sources in place of the drivers and a trim code that is found once and kept, so the drift rows show the case of R1 and stay listed as open until the tracking is in that testbench.
+The table gives the worst figure over the 8 mismatch samples of trim and shift. The settle, trim and noise figures are from one run of the crossings configuration on the schematic DAC with estimated wire loads, with the trim array's 1.28 um units (2026-12-22). The shift figures are from a later `signoff sim` of the crossings' shift bench with the frontend and the tracking replayed, on the extracted DAC (2026-12-22). CI runs the whole configuration on every landing.
 
 .. list-table::
    :header-rows: 1
@@ -181,17 +181,17 @@ The table gives the worst figure over the 8 mismatch samples of trim and shift, 
    * - fast_hot_low
      - shift
      - residual_mv
-     - 0.98 mV
+     - 0.625 mV
      - 2 mV
      - yes
-     - crossings, 8 samples
+     - shift, 8 samples, extracted DAC
    * - fast_hot_low
      - shift
      - residual_drift_mv
-     - 7.8 mV
+     - 0.825 mV
      - 2 mV
-     - no
-     - crossings, 8 samples
+     - yes
+     - shift, 8 samples, extracted DAC
    * - slow_cold_bcs
      - settle
      - error_lsb
@@ -223,17 +223,17 @@ The table gives the worst figure over the 8 mismatch samples of trim and shift, 
    * - slow_cold_bcs
      - shift
      - residual_mv
-     - 1.02 mV
+     - 0.975 mV
      - 2 mV
      - yes
-     - crossings, 8 samples
+     - shift, 8 samples, extracted DAC
    * - slow_cold_bcs
      - shift
      - residual_drift_mv
-     - 13.5 mV
+     - 1.025 mV
      - 2 mV
-     - no
-     - crossings, 8 samples
+     - yes
+     - shift, 8 samples, extracted DAC
    * - fast_hot_wcs
      - settle
      - error_lsb
@@ -265,14 +265,14 @@ The table gives the worst figure over the 8 mismatch samples of trim and shift, 
    * - fast_hot_wcs
      - shift
      - residual_mv
-     - 1.61 mV
+     - 1.225 mV
      - 2 mV
      - yes
-     - crossings, 8 samples
+     - shift, 8 samples, extracted DAC
    * - fast_hot_wcs
      - shift
      - residual_drift_mv
-     - 6.7 mV
+     - 1.325 mV
      - 2 mV
-     - no
-     - crossings, 8 samples
+     - yes
+     - shift, 8 samples, extracted DAC
