@@ -137,11 +137,11 @@ The corners of the sign-off configuration move transistors and passives together
 
 Slow transistors hot with bcs passives were not made a corner. The trim reach is smaller cold than hot at ss, the settling is slowest with wcs capacitors (slow_hot), and the noise is largest with fast transistors hot, so that pairing bounds no row. At ff and 125 C with wcs capacitors the reach was 75.6 mV at 1.08 V against 87.0 mV at 1.32 V (trim, no mismatch, 1.26 um units), so the coarsest step is at 1.32 V.
 
-The table gives the worst figure over the 8 mismatch samples of trim and shift. The settle, trim and noise figures are from one run of the crossings configuration on the schematic DAC with estimated wire loads, with the trim array's 1.28 um units (2026-12-22). The shift figures are from a later `signoff sim` of the crossings' shift bench with the frontend and the tracking replayed, on the extracted DAC (2026-12-22). CI runs the whole configuration on every landing.
+The table gives the worst figure over the 8 mismatch samples of trim and shift, from the crossings configuration's `signoff run` in a fresh clone of commit 0c36c79 (2026-12-22, extracted DAC, trim units of 1.28 um, the shift bench with the frontend and the tracking replayed). CI runs the whole configuration on every landing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 7 17 20 8 8 26
+   :widths: 16 8 18 14 14 6 14
 
    * - Corner
      - Bench
@@ -149,130 +149,130 @@ The table gives the worst figure over the 8 mismatch samples of trim and shift. 
      - Worst
      - Limit
      - Met
-     - Run
+     - Samples
    * - fast_hot_low
      - settle
      - error_lsb
-     - 0.047 LSB
+     - 0.0593 LSB
      - 0.5 LSB
      - yes
-     - crossings
+     - nominal
    * - fast_hot_low
      - trim
      - residual_mv
-     - 0.88 mV
+     - 0.82 mV
      - 2 mV
      - yes
-     - crossings, 8 samples
+     - 8 samples
    * - fast_hot_low
      - trim
      - range_mv
-     - 67.7 mV
-     - 45 mV
+     - 67.4 mV
+     - 45 mV (at least)
      - yes
-     - crossings, 8 samples
+     - 8 samples
    * - fast_hot_low
      - noise
      - input_noise_uv
      - 189 uV
      - 500 uV
      - yes
-     - crossings
+     - nominal
    * - fast_hot_low
      - shift
      - residual_mv
      - 0.625 mV
      - 2 mV
      - yes
-     - shift, 8 samples, extracted DAC
+     - 8 samples
    * - fast_hot_low
      - shift
      - residual_drift_mv
      - 0.825 mV
      - 2 mV
      - yes
-     - shift, 8 samples, extracted DAC
+     - 8 samples
    * - slow_cold_bcs
      - settle
      - error_lsb
-     - 0.0047 LSB
+     - 0.0007 LSB
      - 0.5 LSB
      - yes
-     - crossings
+     - nominal
    * - slow_cold_bcs
      - trim
      - residual_mv
      - 0.68 mV
      - 2 mV
      - yes
-     - crossings, 8 samples
+     - 8 samples
    * - slow_cold_bcs
      - trim
      - range_mv
-     - 46.6 mV
-     - 45 mV
+     - 46.7 mV
+     - 45 mV (at least)
      - yes
-     - crossings, 8 samples
+     - 8 samples
    * - slow_cold_bcs
      - noise
      - input_noise_uv
      - 106 uV
      - 500 uV
      - yes
-     - crossings
+     - nominal
    * - slow_cold_bcs
      - shift
      - residual_mv
      - 0.975 mV
      - 2 mV
      - yes
-     - shift, 8 samples, extracted DAC
+     - 8 samples
    * - slow_cold_bcs
      - shift
      - residual_drift_mv
      - 1.025 mV
      - 2 mV
      - yes
-     - shift, 8 samples, extracted DAC
+     - 8 samples
    * - fast_hot_wcs
      - settle
      - error_lsb
-     - 0.053 LSB
+     - 0.0672 LSB
      - 0.5 LSB
      - yes
-     - crossings
+     - nominal
    * - fast_hot_wcs
      - trim
      - residual_mv
-     - 1.18 mV
+     - 1.27 mV
      - 2 mV
      - yes
-     - crossings, 8 samples
+     - 8 samples
    * - fast_hot_wcs
      - trim
      - range_mv
-     - 88.4 mV (step 2.83 mV at 89.0 mV)
-     - 45 mV
+     - 88.3 mV
+     - 45 mV (at least)
      - yes
-     - crossings, 8 samples
+     - 8 samples
    * - fast_hot_wcs
      - noise
      - input_noise_uv
      - 190 uV
      - 500 uV
      - yes
-     - crossings
+     - nominal
    * - fast_hot_wcs
      - shift
      - residual_mv
      - 1.225 mV
      - 2 mV
      - yes
-     - shift, 8 samples, extracted DAC
+     - 8 samples
    * - fast_hot_wcs
      - shift
      - residual_drift_mv
      - 1.325 mV
      - 2 mV
      - yes
-     - shift, 8 samples, extracted DAC
+     - 8 samples
