@@ -1,48 +1,81 @@
 # kawa-sar
 
-kawa-sar is a 10-bit, 500 kS/s differential SAR ADC hard macro for a microcontroller on IHP SG13G2. Each input is sampled by bootstrapped NMOS switches onto the MSB array of its own split-capacitor DAC (two 5-bit cap_cmim arrays joined by a bridge capacitor) while the top plates are held at VRST. The converter then decides one bit per 8 MHz clock cycle, driving each bottom plate to VREF or ground, and a PMOS-input StrongARM comparator reads the two MSB top plates. A 6-bit capacitive trim array on the comparator's internal nodes is found at every start-up by the same successive-approximation register. The logic is one SystemVerilog state machine, simulated inside the transistor-level runs through ngspice's d_cosim and Verilator.
+kawa-sar is a 10-bit, 500 kS/s differential SAR ADC hard macro for a microcontroller on IHP SG13G2. Each input is sampled by bootstrapped NMOS switches onto the MSB array of its own split-capacitor DAC (two 5-bit cap_cmim arrays joined by a bridge capacitor) while the top plates are held at VRST. The converter then decides one bit per 8 MHz clock cycle, driving each bottom plate to VREF or ground, and a PMOS-input StrongARM comparator reads the two MSB top plates. A 6-bit capacitive trim array on the comparator's internal nodes is found at every start-up by the same successive-approximation register and tracked in cycle 14 of every conversion. The logic is one SystemVerilog state machine, simulated inside the transistor-level runs through ngspice's d_cosim and Verilator. The DAC is drawn by a gdstk script, and every whole-circuit run simulates its extracted netlist.
 
 ```
             VREF      VRST                        CLK  RST_N
               |         |                           |     |
  VINP --+--[sampler P]--+--> top_mp --+      +--------------------+
         |   bootstrap   |             |      |      sar_logic     |--> READY, DONE
-        |  [driver x11]-+--[cdac P]   +----->|  16 cycles/conv.   |--> DOUT[9:0]
-        |                  M | bridge | L    |  start-up trim     |--> TRIM[5:0]
-        |                             v      +--------------------+
-        |                      [comparator]--cmp-->   |  |  |
-        |                       |  di_p, di_n          |  |  +-- bits, hiz to drivers
-        |                      [trim_array]<-- trim, search
+        |  [drivers x11]+--[cdac P]   +----->|  16 cycles/conv.   |--> DOUT[9:0]
+        |  [drive_enable]  M | bridge | L    |  trim search and   |--> TRIM[5:0]
+        |                             v      |  tracking          |
+        |                      [comparator]--cmp-->----------------+
+        |                       |  di_p, di_n          |  |  |
+        |                      [trim_array]<-- trim, search  +-- bits, track to the drivers
  VINN --+--[sampler N]--+--> top_mn --+           clkb = OR(CLK, en_n)
-            [driver x11]-+--[cdac N]
+            [drivers x11]+--[cdac N]
+            [drive_enable]
 ```
+
+The samplers, the two drive enables, the 22 drivers and the DAC with their wiring form one level, frontend, which the core and the settle, trim, shift, probe and noise benches include.
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire loads (the DAC is not drawn yet), simulated on 2026-12-21 with `signoff sim` (convert, restart and settle at typ) and with a whole `signoff run` in a fresh clone (every corner and mismatch sample). The bench and corner that made each figure are named beside it. CI repeats these runs at every corner on each landing, and its `signoff run` table is the record.
+Every figure below is from one `signoff run` of each configuration in a fresh clone of commit 0c36c79, run as CI runs it (`bash .ci/run` with an empty HOME, 2026-12-22, 8 cores). The whole-circuit benches and every bench that loads the DAC simulate its extracted netlist (Magic, capacitance only). The other blocks are transistor schematics with estimated wire loads, and noise is an estimate from .noise. Rows with samples give the worst of 8 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | codes_typ: largest code error of four DC inputs (codes 51, 384, 639, 972) | 4 LSB | 0 LSB, every code exact | convert, typ |
-| codes: the same at every corner | 4 LSB | 1 LSB at slow_hot, 0 at slow_cold and fast_hot; fast_cold stops during calibration (open) | convert, all five corners |
-| ready: cycles from reset release to READY | 64 | 53.8 | convert, four corners |
-| trim code found with one input threshold raised 30 mV | above 32 | 45 (fast_hot) to 52 (slow_cold) | convert, four corners |
-| settle: sampled error after a full-scale step | 0.5 LSB | 0.0023 LSB (typ) to 0.058 LSB (fast_hot) | settle, all five corners |
-| analog power (VDD, VREF, VRST; logic not included) | 60 uW with the logic | 7.2 uW | convert, typ |
-| offset_mismatch: residual offset after calibration, 8 mismatch samples | 2 mV | 1.05 mV worst (fast_hot) | trim, all five corners |
-| offset_raw: offset before trim (stated) | none | -3.3 to +2.5 mV | trim, all five corners |
-| offset_shift: residual with one input threshold raised 30 mV | 2 mV | 1.27 mV worst (slow_hot) | shift, all five corners |
-| trim_range: smaller reach of the end codes | 45 mV | 49.2 mV (slow_cold) to 72.6 mV (fast_hot) | trim, all five corners |
-| noise: input-referred, an estimate from .noise | 500 uV | 200 uV worst (fast_hot) | noise, all five corners |
-| offset kept while temperature or supply moves (own row) | 2 mV | 13.0 mV worst (slow_cold), not met | shift, all five corners |
+| codes: the same at every corner | 4 LSB | 1 LSB at slow_hot (50, 383, 638, 971), 0 at the other four | convert, five corners |
+| ready: cycles from reset release to READY | 64 | 53.8 | convert, five corners |
+| trim code found with one input threshold raised 30 mV, and at each DONE | above 32 | 44 (fast_hot) to 51 (slow_cold), the same at every DONE | convert, five corners |
+| settle: sampled error after a full-scale step | 0.5 LSB | 0.0009 LSB (slow_cold) to 0.070 LSB (fast_hot) | settle, five corners |
+| sampler_stress (own row): margin below VDD + 0.1 V in steady track and hold, both samplers | 0 V | 0.0998 V (slow_hot) | settle, five corners |
+| peak device voltage at the edges of track (stated, open) | VDD + 0.1 V | 1.44 V (slow_hot) to 1.67 V (fast_cold) | settle, five corners |
+| analog power (VDD, VREF, VRST; logic not included) | 60 uW with the logic | 8.1 uW at typ, 7.2 to 11.7 uW over the corners | convert, five corners |
+| offset_mismatch: residual offset after calibration | 2 mV | 1.075 mV (fast_hot) | trim, five corners, 8 samples |
+| offset_raw: offset before trim (stated) | none | -6.3 to +3.5 mV | trim, five corners, 8 samples |
+| offset_stretch (stretch row) | 0.9 mV | missed in 3 of 40 samples, 1.075 mV worst | trim, five corners, 8 samples |
+| offset_shift: residual with one input threshold raised 30 mV | 2 mV | 1.225 mV (slow_hot) in 39 runs; slow_hot sample 2 stopped with 'timestep too small' (open) | shift, five corners, 8 samples |
+| offset_drift (own row): residual after the temperature, then the supply, moves and the trim is tracked | 2 mV | 1.325 mV (slow_hot) in 39 runs, against 13.0 mV untracked; the same run has no figure (open) | shift, five corners, 8 samples |
+| probe_code_shift (own row): probe trip point with code 0 against code 1023 on the plates | 0.3 mV | 0.025 mV, the bisection's resolution | probe, five corners |
+| trim_range: smaller reach of the end codes | 45 mV | 52.5 mV (slow_cold) to 78.9 mV (fast_hot) | trim, five corners, 8 samples |
+| noise: input-referred, an estimate from .noise | 500 uV | 103 uV (slow_cold) to 195 uV (fast_hot) | noise, five corners |
 | input 20 mV beyond either end of full scale | 1023 and 0 | 1023 and 0 | restart, typ |
-| cycles to READY after RST_N is pulled low in a conversion | 64 | 53.8 | restart, typ |
+| cycles to READY after RST_N is pulled low in a conversion | 64 | 53.8, READY low while RST_N is held, next code 638 for 639 | restart, typ |
+| bridge_error (cdac configuration): LSB array against 31/32 of an MSB unit | 0.14 LSB | -0.086 LSB (fast_hot) to +0.032 LSB (slow corners) | cdac_bridge, five corners, extracted |
+| DAC layout | zero DRC errors, LVS match | met; 16,855 um2 | cdac configuration |
+| planted layout fault (bridge drawn at the unit size) | caught | caught by bridge_error | cdac configuration |
+| crossings: settle, residual, range, noise, shift and drift at three crossing corners | as above | all 18 rows met, range 46.7 mV at slow_cold_bcs | crossings configuration, 8 samples |
 
-The model rows (SNDR, DNL, INL, agreement), the power row (it needs the routed logic's power), the logic's bench, reset test and flow, and the drawn DAC are not built yet. They are listed in signoff/pending with the rows that are not met: the convert run at fast_cold, which stops during calibration, and the offset left when the trim found at start-up is kept while temperature or supply moves.
+The crossing corners and their figures are in the design review (Crossing corners). The model rows (SNDR, DNL, INL, agreement), the power row (it needs the routed logic's power), the logic's bench, reset test and flow, the two planted circuit faults and the planted logic fault, and the datasheet are not built yet. They are listed in signoff/pending, with the peak device voltages at the edges of track and the CPU time, which is over budget.
+
+## CPU time
+
+CI prints the ngspice analysis time of every run after the sign-off (`python3 -m measure.cpu`). The table below is that print from the run named above. The budget is 10 minutes for convert at one corner, 12 for restart, and 180 minutes for the whole sign-off of every configuration.
+
+| Configuration | Bench | Runs | CPU s, all runs | CPU s, longest run |
+|---|---|---|---|---|
+| kawa_sar | convert | 5 | 3,013 | 625 (fast_cold) |
+| kawa_sar | restart | 1 | 772 | 772 |
+| kawa_sar | settle | 5 | 119 | 27 |
+| kawa_sar | trim | 45 | 4,015 | 126 |
+| kawa_sar | shift | 40 | 5,975 | 189 |
+| kawa_sar | probe | 5 | 306 | 79 |
+| kawa_sar | noise | 5 | 42 | 10 |
+| crossings | settle | 3 | 75 | 32 |
+| crossings | trim | 24 | 2,572 | 152 |
+| crossings | shift | 24 | 4,378 | 215 |
+| crossings | noise | 3 | 27 | 11 |
+| cdac | cdac_bridge, with and without the planted fault | 10 | 2 | 0 |
+| all | | 170 | 21,297 (355 min) | |
+
+convert meets its 10 minutes at four corners and misses by 25 s at fast_cold, and restart misses its 12 minutes by 52 s. The whole sign-off takes 355 minutes of CPU, almost twice the 180 aimed at, and 57 minutes of wall time on 8 cores. The trim and shift benches hold most of it, because the frontend adds 364 transistors to every decision they simulate. A 2-core machine would need about 180 minutes of wall time, over CI's 120-minute limit. Both misses are listed in signoff/pending. The shift run at slow_hot that stopped is counted without a figure.
 
 ## Running it
 
-The project needs these tools on the machine: ngspice 45 (with d_cosim and the vlnggen script), Verilator, Yosys, Icarus Verilog, Python 3 with the packages in requirements.txt, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. signoff judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+The project needs these tools on the machine: ngspice 45 (with d_cosim and the vlnggen script), Verilator, Yosys, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with the packages in requirements.txt (gdstk draws the DAC), the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. signoff judges every row of the specification at every corner, and the drawn DAC's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 On a fresh machine, from the repository's root:
 
@@ -50,22 +83,24 @@ On a fresh machine, from the repository's root:
 make setup && make convert
 ```
 
-builds the logic and runs one conversion bench at the typical corner, printing each code with its ideal value, the trim code and the other figures. The tests run with
+builds the logic and the DAC layout, then runs the whole converter on transistors at the typical corner, which takes about 12 minutes on one core (the command says so before it starts). It prints each code with its ideal value, the trim code at each DONE and the other figures. signoff's own table follows, in which the power and agree rows have no figure yet. The command fails only when the run itself fails, that is when its measurement finds no complete table of four conversions. `make restart` runs the restart bench the same way (about 16 minutes). The tests run with
 
 ```
 make test
 ```
 
-CI runs `bash .ci/run`, which installs what it uses, builds from source, runs the tests above, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+CI runs `bash .ci/run`, which installs what it uses, builds from source, runs the tests above, then `signoff run` on every configuration in signoff/ (kawa_sar, cdac and crossings), prints the ngspice CPU time of every run and then signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: sampler, cdac, driver, comparator, trim_array; kawa_sar_core joins them with estimated wire loads; sar_logic wraps the Verilated logic for d_cosim |
+| spice/ | one subcircuit a file: sampler, cdac, drive_enable, driver, driver_lsb, comparator, trim_array; frontend joins the samplers, drivers and DAC, and kawa_sar_core joins frontend with the comparator, trim array, kit cells and estimated wire loads; sar_logic wraps the Verilated logic for d_cosim |
 | rtl/ | sar_logic.sv and its co-simulation wrapper |
-| benches/ | ngspice decks: convert, restart, settle, trim, shift, noise |
-| measure/ | the whole-circuit runs' measurements (codes, ready time, power), run as post scripts |
+| layout/ | the gdstk script that draws the DAC, and the script that makes its picture |
+| benches/ | ngspice decks: convert, restart, settle, trim, shift, probe, noise and cdac_bridge |
+| measure/ | post scripts of the whole-circuit runs (codes, ready time, power, trim), the settle bench's device voltages, and the CPU table that CI prints |
 | sizing/ | gm/ID, switch and delay sweeps, with the small tables they write |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, and a note for each design failure met in doc/notes/ |
+| signoff/ | the configurations (kawa_sar with the locked limits, cdac, crossings) and the pending list |
+| tests/ | tests of the measurements and the logic, their cases, and the planted layout fault |
+| doc/ | design review, the DAC layout picture, and a note for each design failure met in doc/notes/ |
