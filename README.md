@@ -71,7 +71,7 @@ CI prints the ngspice analysis time of every run after the sign-off (`python3 -m
 | cdac | cdac_bridge, with and without the planted fault | 10 | 2 | 0 |
 | all | | 170 | 21,297 (355 min) | |
 
-convert meets its 10 minutes at four corners and misses by 25 s at fast_cold, and restart misses its 12 minutes by 52 s. The whole sign-off takes 355 minutes of CPU, almost twice the 180 aimed at, and 57 minutes of wall time on 8 cores. The trim and shift benches hold most of it, because the frontend adds 364 transistors to every decision they simulate. A 2-core machine would need about 180 minutes of wall time, over CI's 120-minute limit. Both misses are listed in signoff/pending. The shift run at slow_hot that stopped is counted without a figure.
+convert meets its 10 minutes at four corners and misses by 25 s at fast_cold, and restart misses its 12 minutes by 52 s. A second fresh-clone run of commit 45d54f4, with the same figures and verdicts (SIGNOFF OPEN for kawa_sar, PASS for cdac and crossings), measured convert at up to 670 s, restart at 957 s and 356 minutes in all, so the CPU figures vary by about 10% from run to run. The whole sign-off takes 355 minutes of CPU, almost twice the 180 aimed at, and 57 minutes of wall time on 8 cores. The trim and shift benches hold most of it, because the frontend adds 364 transistors to every decision they simulate. A 2-core machine would need about 180 minutes of wall time, over CI's 120-minute limit. Both misses are listed in signoff/pending. The shift run at slow_hot that stopped is counted without a figure.
 
 ## Running it
 
