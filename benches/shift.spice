@@ -3,9 +3,11 @@ shift bench: trim search with one input device's threshold raised 30 mV, then tr
 .param period=40n evaluate=15n
 .csparam supply={vdd} clock_period={period}
 
-* reltol 1e-5: at 1e-4 the latch's regeneration stalled the timestep at some decisions (slow_cold
-* and fast_hot)
-.option noinit reltol=1e-5
+* reltol 1e-4 (the kit's default) with a 0.1 ns step limit, as in the trim bench. without the
+* limit a step could leap into the latch's regeneration and stall there ('timestep too small'), in
+* 3 of 8 samples at slow_hot. with it, 1 of 64 runs still stalled (slow_cold_bcs sample 7);
+* reltol 1e-5 with no limit took as much CPU and stalled in 2 of 35.
+.option noinit
 
 * the output latch starts in a set state, since an operating point with both nand inputs high
 * settles on its metastable point and the transient then stalls resolving it
@@ -76,33 +78,42 @@ let half = supply / 2
 let level = supply
 let first_read = 38n
 let read_at = 0
+let running = 0
 let decision = 0
 let decisions = 0
+let outp_high = 0
+let stage = 0
+let stage_done = 0
+let finished = 0
+let trial = 0
+let search_on = 1
+let vd = 0
+let rest = 0
+let step = 0
+let bit = 5
 let code = 0
 let found = 0
-let rest = 0
-let bit = 0
-let weight = 0
-let low = 0
-let high = 0
-let middle = 0
-let step = 0
-let moved_low = 0
-let moved_high = 0
-let trip = 0
 let up = 0
-let outp_high = 0
-let blocks = 0
 let held_up = 0
 let held_down = 0
-let tracked = 0
-let job = 0
+let blocks = 0
+let max_blocks = 20
+let low = 0
+let high = 0
+let moved_low = 0
+let moved_high = 0
+let steps_left = 0
+let shifts = 0
+let max_shifts = 6
+let trip = 0
+let slot = 0
+let window = 1.6m
+let resolution = 0.1m
+let bisection_steps = 5
 let corner_temp = 0
+let job_started = 0
 let drift_temp = 0
 let drift_supply = 0
-let window = 0.0032
-let bisection_steps = 7
-let max_blocks = 20
 let tracked_codes = vector(2)
 let tracked_blocks = vector(2)
 let drift_trips = vector(2)
@@ -121,203 +132,209 @@ let tracked_supply_blocks = 0
 let delvto_drawn = @n.xcmp.xinn.nsg13_lv_pmos[delvto]
 alter @n.xcmp.xinn.nsg13_lv_pmos[delvto] = delvto_drawn + 0.03
 
-* one transient at the corner's temperature, then one at the other end of the range. a decision
-* runs the transient to 2.5 ns after clk rises, when the output latch holds it, and the inputs of
-* the next decision are set there, 22 ns before clk falls again.
+* the stages, one decision at a time:
+*   0  start-up search at the corner: per bit a trial, and outp = 1 clears it
+*   1  trip point at the code found, by bisection without the search unit (residual_mv)
+*   2  the supply moves to the other end of its range; tracking from the code found
+*   3  trip point at the tracked code (drift_supply_mv)
+*   4  the supply is back and the temperature moves to the other end of its range, in a new
+*      transient; tracking from the code found
+*   5  trip point at the tracked code (drift_temp_mv)
+* tracking: a block of seven probes with the search unit on, at the code (down) or one above (up),
+* moves the code when five of them ask for it. a moving block is repeated and a holding one
+* switches to the other probe, until the code holds both ways. no up probe at code 63, and no
+* down move at 0.
 * the transient has no noise, so the seven decisions of a search bit or of a probe block at one
 * code all come out alike: one is simulated and counted seven times. with every decision
 * simulated, every block of the first two samples at typ was unanimous.
-while job < 2
-  if job = 1
-    destroy all
-    option temp = $&drift_temp
-  end
-  let read_at = first_read - clock_period
+* a decision runs the transient to 2.5 ns after clk rises, when the output latch holds it, and the
+* inputs of the next one are set there, 22 ns before clk falls again.
+let trial = 32
+while finished = 0
 
-  * start-up search as the logic runs it: per bit a trial, and a majority of outp = 1 clears it
-  if job = 0
-    alter vse dc = level
-    let code = 0
-    let bit = 5
-    while bit >= 0
-      let weight = 2 ^ bit
-      let code = code + weight
-      let rest = code
-      let step = 0
-      while step < 6
-        alter vt$&step dc = level * (rest % 2)
-        let rest = floor(rest / 2)
-        let step = step + 1
-      end
-      let read_at = read_at + clock_period
-      delete all
-      stop when time > $&read_at
-      if decisions = 0
-        tran 4n 1m
-        let corner_temp = v(temperature)[0]
+  * inputs of this decision
+  if stage = 0
+    let trial = code + 2 ^ bit
+  end
+  if stage = 2 or stage = 4
+    let trial = code + up
+  end
+  if stage = 1 or stage = 3 or stage = 5
+    let trial = code
+    let vd = (low + high) / 2
+  else
+    let vd = 0
+  end
+  let rest = trial
+  let step = 0
+  while step < 6
+    alter vt$&step dc = level * (rest % 2)
+    let rest = floor(rest / 2)
+    let step = step + 1
+  end
+  alter vse dc = level * search_on
+  alter vdp dc = vd / 2
+  alter vdn dc = -vd / 2
+
+  * the decision, in the open transient or in a new one from an operating point
+  delete all
+  if running = 1
+    let read_at = read_at + clock_period
+    stop when time > $&read_at
+    resume
+  else
+    destroy all
+    let read_at = first_read
+    stop when time > $&read_at
+    tran 0.1n 1m 0 0.1n
+    let running = 1
+  end
+
+  if time[length(time) - 1] < read_at
+    echo error: the transient stopped before decision $&decisions
+    quit 1
+  end
+  let decision = v(outp)[length(v(outp)) - 1]
+  let decisions = decisions + 1
+  let outp_high = 0
+  if decision > half
+    let outp_high = 1
+  end
+  if job_started = 0
+    let corner_temp = v(temperature)[0]
+    let job_started = 1
+  end
+
+  * search
+  if stage = 0
+    if outp_high = 0
+      let code = trial
+    end
+    let bit = bit - 1
+    if bit < 0
+      let found = code
+      let stage_done = 1
+    end
+  end
+
+  * tracking: a down probe asks to move down on outp = 1, an up probe asks to move up on outp = 0
+  if stage = 2 or stage = 4
+    let blocks = blocks + 1
+    if outp_high <> up and (up = 1 or code > 0)
+      let code = code + 2 * up - 1
+      let held_up = 0
+      let held_down = 0
+    else
+      if up = 1
+        let held_up = 1
       else
-        resume
+        let held_down = 1
       end
-      if time[length(time) - 1] < read_at
-        echo error: the transient stopped before decision $&decisions
+      let up = 1 - up
+    end
+    if up = 1 and code = 63
+      let held_up = 1
+      let up = 0
+    end
+    if held_up = 1 and held_down = 1
+      let slot = stage / 2 - 1
+      let tracked_codes[slot] = code
+      let tracked_blocks[slot] = blocks
+      let stage_done = 1
+    else
+      if blocks >= max_blocks
+        echo error: the tracked code still moves after $&max_blocks blocks
         quit 1
       end
-      let decision = v(outp)[length(v(outp)) - 1]
-      let decisions = decisions + 1
-      if decision > half
-        let code = code - weight
-      end
-      let bit = bit - 1
-    end
-    let found = code
-    let drift_temp = 125
-    if corner_temp > 50
-      let drift_temp = -40
-    end
-    let drift_supply = 1.32
-    if supply > 1.25
-      let drift_supply = 1.08
     end
   end
 
-  * residual at the corner, then with the supply moved (job 0), or with the temperature moved (job 1)
-  let tracked = job
-  while tracked < 2
+  * bisection over a window of +-1.6 mV in 5 steps (0.1 mV); the window moves on by its width when
+  * every decision went one way
+  if stage = 1 or stage = 3 or stage = 5
+    if outp_high = 1
+      let high = vd
+      let moved_high = 1
+    else
+      let low = vd
+      let moved_low = 1
+    end
+    let steps_left = steps_left - 1
+    if steps_left = 0
+      if moved_low = 1 and moved_high = 1
+        let trip = (low + high) / 2
+        if stage = 1
+          let residual_mv = 1000 * abs(trip)
+        else
+          let slot = (stage - 3) / 2
+          let drift_trips[slot] = trip
+        end
+        let stage_done = 1
+      else
+        let shifts = shifts + 1
+        if shifts > max_shifts
+          echo error: the trip point is more than $&max_shifts windows from zero
+          quit 1
+        end
+        if moved_high = 0
+          let high = low + 2 * window
+          let moved_low = 1
+        else
+          let low = high - 2 * window
+          let moved_high = 1
+        end
+        let steps_left = bisection_steps
+      end
+    end
+  end
 
-    * tracking from the code found at the corner: a block of seven probes with the search unit on,
-    * at the code (down) or one above (up), moves the code when five of them ask for it. a moving
-    * block is repeated and a holding one switches to the other probe, until the code holds both
-    * ways. no up probe at code 63, and no down move at 0.
-    if tracked = 1
+  * the next stage
+  if stage_done = 1
+    let stage_done = 0
+    let stage = stage + 1
+    if stage = 1
+      let drift_temp = 125
+      if corner_temp > 50
+        let drift_temp = -40
+      end
+      let drift_supply = 1.32
+      if supply > 1.25
+        let drift_supply = 1.08
+      end
+    end
+    * the supply moves within the same transient. the clock source keeps the corner's level,
+    * which the clock buffer restores to the new rail.
+    if stage = 2
+      let level = drift_supply
+      alter vsup dc = drift_supply
+    end
+    if stage = 4
+      let level = supply
+      alter vsup dc = supply
+      option temp = $&drift_temp
+      let running = 0
+    end
+    if stage = 2 or stage = 4
       let code = found
       let up = 0
       let held_up = 0
       let held_down = 0
       let blocks = 0
-      alter vse dc = level
-      while held_up = 0 or held_down = 0
-        if blocks >= max_blocks
-          echo error: the tracked code still moves after $&max_blocks blocks
-          quit 1
-        end
-        let blocks = blocks + 1
-        if up = 1 and code = 63
-          let held_up = 1
-          let up = 0
-          continue
-        end
-        let rest = code + up
-        let step = 0
-        while step < 6
-          alter vt$&step dc = level * (rest % 2)
-          let rest = floor(rest / 2)
-          let step = step + 1
-        end
-        let read_at = read_at + clock_period
-        delete all
-        stop when time > $&read_at
-        if decisions = 0
-          tran 4n 1m
-        else
-          resume
-        end
-        if time[length(time) - 1] < read_at
-          echo error: the transient stopped before decision $&decisions
-          quit 1
-        end
-        let decision = v(outp)[length(v(outp)) - 1]
-        let decisions = decisions + 1
-
-        * a down probe asks to move down on outp = 1, an up probe asks to move up on outp = 0
-        let outp_high = 0
-        if decision > half
-          let outp_high = 1
-        end
-        if outp_high <> up and (up = 1 or code > 0)
-          let code = code + 2 * up - 1
-          let held_up = 0
-          let held_down = 0
-        else
-          if up = 1
-            let held_up = 1
-          else
-            let held_down = 1
-          end
-          let up = 1 - up
-        end
-      end
-      let tracked_codes[job] = code
-      let tracked_blocks[job] = blocks
+      let search_on = 1
     end
-
-    * trip point at the code by bisection, without the search unit
-    alter vse dc = 0
-    let rest = code
-    let step = 0
-    while step < 6
-      alter vt$&step dc = level * (rest % 2)
-      let rest = floor(rest / 2)
-      let step = step + 1
+    if stage = 1 or stage = 3 or stage = 5
+      let search_on = 0
+      let low = -window
+      let high = window
+      let moved_low = 0
+      let moved_high = 0
+      let steps_left = bisection_steps
+      let shifts = 0
     end
-    let low = -window
-    let high = window
-    let moved_low = 0
-    let moved_high = 0
-    let step = 0
-    while step < bisection_steps
-      let middle = (low + high) / 2
-      alter vdp dc = middle / 2
-      alter vdn dc = -middle / 2
-      let read_at = read_at + clock_period
-      delete all
-      stop when time > $&read_at
-      resume
-      if time[length(time) - 1] < read_at
-        echo error: the transient stopped before decision $&decisions
-        quit 1
-      end
-      let decision = v(outp)[length(v(outp)) - 1]
-      let decisions = decisions + 1
-      if decision > half
-        let high = middle
-        let moved_high = 1
-      else
-        let low = middle
-        let moved_low = 1
-      end
-      let step = step + 1
+    if stage = 6
+      let finished = 1
     end
-    alter vdp dc = 0
-    alter vdn dc = 0
-    if moved_low = 0
-      echo error: trip point below the bisection window
-      quit 1
-    end
-    if moved_high = 0
-      echo error: trip point above the bisection window
-      quit 1
-    end
-    let trip = (low + high) / 2
-    if tracked = 0
-      let residual_mv = 1000 * abs(trip)
-    else
-      let drift_trips[job] = trip
-    end
-
-    * the supply moves to the other end of its range within the same transient. the clock
-    * source keeps the corner's level, which the clock buffer restores to the new rail.
-    if tracked = 0
-      let level = drift_supply
-      alter vsup dc = drift_supply
-    end
-    let tracked = tracked + 1
   end
-
-  * the temperature moves with the supply back at the corner
-  let level = supply
-  alter vsup dc = supply
-  let decisions = 0
-  let job = job + 1
 end
 
 * figures from the constant plot
@@ -333,7 +350,7 @@ let residual_drift_mv = drift_temp_mv
 if drift_supply_mv > drift_temp_mv
   let residual_drift_mv = drift_supply_mv
 end
-print trim_code residual_mv
+print trim_code residual_mv decisions
 print drift_temp drift_supply tracked_temp_code tracked_supply_code tracked_temp_blocks tracked_supply_blocks
 print drift_temp_mv drift_supply_mv residual_drift_mv
 rusage all
