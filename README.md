@@ -37,8 +37,8 @@ Every figure below is from one `signoff run` of each configuration in a fresh cl
 | offset_mismatch: residual offset after calibration | 2 mV | 1.075 mV (fast_hot) | trim, five corners, 8 samples |
 | offset_raw: offset before trim (stated) | none | -6.3 to +3.5 mV | trim, five corners, 8 samples |
 | offset_stretch (stretch row) | 0.9 mV | missed in 3 of 40 samples, 1.075 mV worst | trim, five corners, 8 samples |
-| offset_shift: residual with one input threshold raised 30 mV | 2 mV | 1.25 mV (slow_hot sample 8), all 40 runs | shift, five corners, 8 samples; signoff sim of commit fcc65ee's shift bench, 2026-12-22 |
-| offset_drift (own row): residual after the temperature, then the supply, moves and the trim is tracked | 2 mV | 1.35 mV (slow_hot sample 7), all 40 runs, against 13.0 mV untracked | shift, five corners, 8 samples; signoff sim of commit fcc65ee's shift bench, 2026-12-22 |
+| offset_shift: residual with one input threshold raised 30 mV | 2 mV | 1.25 mV (slow_hot sample 8), all 40 runs | shift, five corners, 8 samples; fresh-clone sign-off run of fcc65ee |
+| offset_drift (own row): residual after the temperature, then the supply, moves and the trim is tracked | 2 mV | 1.35 mV (slow_hot sample 7), all 40 runs, against 13.0 mV untracked | shift, five corners, 8 samples; fresh-clone sign-off run of fcc65ee |
 | probe_code_shift (own row): probe trip point with code 0 against code 1023 on the plates | 0.3 mV | 0.025 mV, the bisection's resolution | probe, five corners |
 | trim_range: smaller reach of the end codes | 45 mV | 52.5 mV (slow_cold) to 78.9 mV (fast_hot) | trim, five corners, 8 samples |
 | noise: input-referred, an estimate from .noise | 500 uV | 103 uV (slow_cold) to 195 uV (fast_hot) | noise, five corners |
@@ -47,31 +47,31 @@ Every figure below is from one `signoff run` of each configuration in a fresh cl
 | bridge_error (cdac configuration): LSB array against 31/32 of an MSB unit | 0.14 LSB | -0.086 LSB (fast_hot) to +0.032 LSB (slow corners) | cdac_bridge, five corners, extracted |
 | DAC layout | zero DRC errors, LVS match | met; 16,855 um2 | cdac configuration |
 | planted layout fault (bridge drawn at the unit size) | caught | caught by bridge_error | cdac configuration |
-| crossings: settle, residual, range, noise, shift and drift at three crossing corners | as above | all 18 rows met in the run of 0c36c79; with commit fcc65ee's shift bench (signoff sim, 2026-12-22) shift and drift are met at fast_hot_low (0.65, 0.85 mV) and fast_hot_wcs (1.25, 1.35 mV), and at slow_cold_bcs sample 7 stops with 'timestep too small' (open; the other 7 samples meet both rows) | crossings configuration, 8 samples |
+| crossings: settle, residual, range, noise, shift and drift at three crossing corners | as above | all 18 rows met in the run of 0c36c79; with the shift bench of fcc65ee (its fresh-clone sign-off run) shift and drift are met at fast_hot_low (0.65, 0.85 mV) and fast_hot_wcs (1.25, 1.35 mV), and at slow_cold_bcs sample 7 stops with 'timestep too small' (open; the other 7 samples meet both rows) | crossings configuration, 8 samples |
 
-The shift rows and the crossing shift runs are from `signoff sim` runs of the rewritten shift bench (one decision loop, 5-step bisections of 0.1 mV, reltol 1e-4 with a 0.1 ns step limit); the other figures are from the run of 0c36c79. The crossing corners and their figures are in the design review (Crossing corners). The model rows (SNDR, DNL, INL, agreement), the power row (it needs the routed logic's power), the logic's bench, reset test and flow, the two planted circuit faults and the planted logic fault, and the datasheet are not built yet. They are listed in signoff/pending, with the peak device voltages at the edges of track and the CPU time, which is over budget.
+The shift rows and the crossing shift runs are from the fresh-clone sign-off run of commit fcc65ee (2026-12-22), after the shift bench was rewritten (one decision loop, 5-step bisections of 0.1 mV, reltol 1e-4 with a 0.1 ns step limit); in that run codes, ready, offset_mismatch (0.975 mV worst) and the other rows of this table were met as well, and the figures above are from the run of 0c36c79. The crossing corners and their figures are in the design review (Crossing corners). The model rows (SNDR, DNL, INL, agreement), the power row (it needs the routed logic's power), the logic's bench, reset test and flow, the two planted circuit faults and the planted logic fault, and the datasheet are not built yet. They are listed in signoff/pending, with the peak device voltages at the edges of track and the CPU time, which is over budget.
 
 ## CPU time
 
-CI prints the ngspice analysis time of every run after the sign-off (`python3 -m measure.cpu`). The table below is that print from the run named above. The budget is 10 minutes for convert at one corner, 12 for restart, and 180 minutes for the whole sign-off of every configuration.
+CI prints the ngspice analysis time of every run after the sign-off (`python3 -m measure.cpu`). The table below is that print from the fresh-clone run of commit fcc65ee (`bash .ci/run`, empty HOME, CI=true, 8 cores, 2026-12-22, 2888 s of wall time). The budget is 10 minutes for convert at one corner, 12 for restart, and 180 minutes for the whole sign-off of every configuration.
 
 | Configuration | Bench | Runs | CPU s, all runs | CPU s, longest run |
 |---|---|---|---|---|
-| kawa_sar | convert | 5 | 3,013 | 625 (fast_cold) |
-| kawa_sar | restart | 1 | 772 | 772 |
-| kawa_sar | settle | 5 | 119 | 27 |
-| kawa_sar | trim | 45 | 4,015 | 126 |
-| kawa_sar | shift | 40 | 5,975 | 189 |
-| kawa_sar | probe | 5 | 306 | 79 |
-| kawa_sar | noise | 5 | 42 | 10 |
-| crossings | settle | 3 | 75 | 32 |
-| crossings | trim | 24 | 2,572 | 152 |
-| crossings | shift | 24 | 4,378 | 215 |
-| crossings | noise | 3 | 27 | 11 |
-| cdac | cdac_bridge, with and without the planted fault | 10 | 2 | 0 |
-| all | | 170 | 21,297 (355 min) | |
+| kawa_sar | convert | 5 | 2,887 | 618 |
+| kawa_sar | restart | 1 | 683 | 683 |
+| kawa_sar | settle | 5 | 109 | 27 |
+| kawa_sar | trim | 45 | 3,772 | 127 |
+| kawa_sar | shift | 40 | 4,578 | 152 |
+| kawa_sar | probe | 5 | 297 | 76 |
+| kawa_sar | noise | 5 | 41 | 10 |
+| crossings | settle | 3 | 75 | 30 |
+| crossings | trim | 24 | 2,397 | 137 |
+| crossings | shift | 24 | 2,950 | 156 (one run without a figure) |
+| crossings | noise | 3 | 27 | 10 |
+| cdac | cdac_bridge, with and without the planted fault | 10 | 3 | 0 |
+| all | | 170 | 17,818 (297 minutes) | |
 
-convert meets its 10 minutes at four corners and misses by 25 s at fast_cold, and restart misses its 12 minutes by 52 s. A second fresh-clone run of commit 45d54f4, with the same figures and verdicts (SIGNOFF OPEN for kawa_sar, PASS for cdac and crossings), measured convert at up to 670 s, restart at 957 s and 356 minutes in all, so the CPU figures vary by about 10% from run to run. The whole sign-off takes 355 minutes of CPU, almost twice the 180 aimed at, and 57 minutes of wall time on 8 cores. The trim and shift benches hold most of it, because the frontend adds 364 transistors to every decision they simulate. A 2-core machine would need about 180 minutes of wall time, over CI's 120-minute limit. Both misses are listed in signoff/pending. The shift run at slow_hot that stopped is counted without a figure. The shift bench was rewritten after that run (commit fcc65ee): in `signoff sim` runs at the five corners (8 samples each, 2026-12-22, by ngspice's rusage) it took 100 to 113 s a run at typ, 109 to 129 s at the fast corners, 127 to 147 s at slow_hot and 130 to 156 s at slow_cold, 4,988 s for the 40 runs against 5,975 s in the table; the table is not yet replaced by a sign-off run of that commit.
+convert misses its 10 minutes by 18 s at its longest corner; restart meets its 12 minutes. The whole sign-off takes 297 minutes of CPU, 117 minutes over the 180 aimed at (the run of 0c36c79 before the shift bench was rewritten took 355). The trim and shift benches hold most of it, because the frontend adds 364 transistors to every decision they simulate. A 2-core machine would need about 150 minutes of wall time, over CI's 120-minute limit. Both misses are listed in signoff/pending.
 
 ## Running it
 
