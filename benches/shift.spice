@@ -108,10 +108,8 @@ let max_shifts = 6
 let trip = 0
 let slot = 0
 let window = 1.6m
-let resolution = 0.1m
 let bisection_steps = 5
 let corner_temp = 0
-let job_started = 0
 let drift_temp = 0
 let drift_supply = 0
 let tracked_codes = vector(2)
@@ -149,7 +147,6 @@ alter @n.xcmp.xinn.nsg13_lv_pmos[delvto] = delvto_drawn + 0.03
 * simulated, every block of the first two samples at typ was unanimous.
 * a decision runs the transient to 2.5 ns after clk rises, when the output latch holds it, and the
 * inputs of the next one are set there, 22 ns before clk falls again.
-let trial = 32
 while finished = 0
 
   * inputs of this decision
@@ -200,9 +197,8 @@ while finished = 0
   if decision > half
     let outp_high = 1
   end
-  if job_started = 0
+  if decisions = 1
     let corner_temp = v(temperature)[0]
-    let job_started = 1
   end
 
   * search
