@@ -3,9 +3,9 @@ BUILD   := build
 MINUTES_convert := 12
 MINUTES_restart := 16
 
-.PHONY: all logic layout layout-png setup test convert restart clean
+.PHONY: all logic layout layout-png flow logic-power setup test convert restart model-long sine-long figures clean
 
-all: logic layout
+all: logic layout flow logic-power
 
 logic: $(BUILD)/sar_logic_cosim.so
 
@@ -24,6 +24,20 @@ $(BUILD)/layout/cdac.gds: layout/cdac.py spice/cdac.spice
 layout-png: $(BUILD)/layout/cdac.gds
 	$${PYTHON_EXE:-python3} layout/cdac_png.py $< doc/cdac_layout.png
 
+# the flow starts afresh, because ORFS does not rebuild its stages when the configuration changes
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/sar_logic/base
+
+flow: $(FLOW_RESULTS)/6_final.gds
+
+$(FLOW_RESULTS)/6_final.gds: rtl/sar_logic.sv flow/run.sh flow/config.mk flow/sar_logic.sdc flow/tracks.tcl flow/fastroute.tcl
+	rm -rf $(BUILD)/flow
+	flow/run.sh
+
+logic-power: $(BUILD)/flow/logic_power.txt
+
+$(BUILD)/flow/logic_power.txt: $(FLOW_RESULTS)/6_final.gds flow/power_bench.v flow/power.py flow/sta.py
+	python3 -m flow.power
+
 setup:
 	python3 -m pip install -q -r requirements.txt
 
@@ -37,6 +51,22 @@ convert restart: logic
 	@echo "$@: the whole converter on transistors at typ, about $(MINUTES_$@) minutes on one core"
 	-signoff sim signoff/kawa_sar.toml $@ --corner typ
 	python3 -m measure.$@ $(BUILD)/signoff/kawa_sar.sim.$@/spec/$@/typ/$@.txt --reference 0.9 $(MEASURE_ARGS)
+
+# long model runs, too long for CI; their results are recorded in the datasheet with the run
+LONG := $(BUILD)/long
+
+model-long: all
+	@echo "model-long: 300 mismatch samples at typ and at typ 125 C, about 30 minutes of CPU"
+	-signoff sim signoff/kawa_sar.toml model --corner typ --samples 300 -j $$(nproc) --out $(LONG)/model
+	test -s $(LONG)/model/spec/table.md
+
+sine-long: all
+	-signoff sim signoff/kawa_sar.toml model --corner typ --samples 0 --out $(LONG)/sine
+	python3 -m model.long $(LONG)/sine/spec/model/typ_temp_125 --temperature 125
+
+# datasheet plots from the last sign-off of the kawa_sar configuration
+figures:
+	python3 -m measure.figures $(BUILD)/signoff/kawa_sar --output doc
 
 clean:
 	rm -rf $(BUILD)

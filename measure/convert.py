@@ -1,6 +1,7 @@
 """Figures of the whole-circuit runs, read from the waveform table that the deck writes."""
 
 import argparse
+import os
 import sys
 
 from .waves import WaveError, Waves, code_from_bits, corner_value, ideal_code, run_file
@@ -69,7 +70,7 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def convert_figures(waves, period, reference, expected):
+def convert_figures(waves, period, reference, expected, options=None):
     threshold = waves["sup"][-1] / 2
     found = conversions(waves, period, reference, threshold)
     if len(found) != expected:
@@ -91,7 +92,48 @@ def convert_figures(waves, period, reference, expected):
     for node in ("lp", "ln", "mp", "mn"):
         figures[f"lowest_{node}_v"] = waves.lowest(f"xcore.top_{node}", first_start, waves.time[-1])
     figures["analog_power_uw"] = 1e6 * waves.mean_power(supplies(), first_start, last_start)
+    if options is not None and options.agree:
+        figures.update(agreement(found, options))
+    if options is not None and options.logic_power and os.environ.get("SIGNOFF_CORNER", "typ") == "typ":
+        figures.update(total_power(figures["analog_power_uw"], options.logic_power))
     return figures
+
+
+def total_power(analog, report):
+    """The analog blocks' power and the routed logic's from OpenSTA at the typical Liberty, 1.2 V."""
+    from flow.power import FlowError, read_logic_power
+    try:
+        logic = read_logic_power(report)
+    except FlowError as error:
+        raise WaveError(f"logic power: {error}") from None
+    return {"logic_power_uw": logic, "power_uw": analog + logic}
+
+
+def agreement(found, options):
+    """The model's codes for the same sampled inputs, with block runs on the run's own cells."""
+    from model.agree import model_codes
+    from model.blocks import BlockRunError
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveError("the agreement needs $SIGNOFF_DIR, the folder of the run")
+    try:
+        codes, converter = model_codes(
+            folder, [conversion.differential for conversion in found], options.reference,
+            environment_value("SIGNOFF_VRST"), environment_value("SIGNOFF_VCM"),
+            environment_value("SIGNOFF_TEMP"), options.input_shift)
+    except BlockRunError as error:
+        raise WaveError(f"model: {error}") from None
+    figures = {f"model_code_{number}": int(code) for number, code in enumerate(codes, start=1)}
+    figures["model_trim_code"] = converter.comparator.tracked_code()
+    figures["code_diff_lsb"] = max(abs(int(code) - conversion.code) for code, conversion in zip(codes, found))
+    return figures
+
+
+def environment_value(variable):
+    try:
+        return float(os.environ[variable])
+    except (KeyError, ValueError):
+        raise WaveError(f"{variable} is not set to a number") from None
 
 
 def arguments(argv, program, counted):
@@ -101,6 +143,13 @@ def arguments(argv, program, counted):
         parser.add_argument("--conversions", type=int, required=True)
     parser.add_argument("--period", type=float, default=125e-9)
     parser.add_argument("--reference", type=float, default=None, help="VREF; default $SIGNOFF_VREF")
+    if counted:
+        parser.add_argument("--agree", action="store_true",
+                            help="run the model on the same inputs with block runs on the run's cells")
+        parser.add_argument("--input-shift", type=float, default=0.03,
+                            help="threshold shift of the comparator's inn device in the run, V")
+        parser.add_argument("--logic-power", default=None,
+                            help="the routed logic's power report, added at the typical corner")
     options = parser.parse_args(argv)
     options.reference = corner_value(parser, options.reference, "SIGNOFF_VREF", "--reference")
     options.table = run_file(options.table)
@@ -120,7 +169,7 @@ def command(argv, program, figures, counted=False):
 
 def main(argv=None):
     return command(argv, "convert", lambda waves, options: convert_figures(
-        waves, options.period, options.reference, options.conversions), counted=True)
+        waves, options.period, options.reference, options.conversions, options), counted=True)
 
 
 if __name__ == "__main__":

@@ -3,9 +3,18 @@
 import argparse
 import pathlib
 import re
+import resource
 import sys
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
+COMMAND = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$")
+
+
+def process_seconds():
+    """CPU time of this process and of the children it waited for, which a command bench prints as cpu_s."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def analysis_seconds(log):
@@ -18,16 +27,40 @@ def analysis_seconds(log):
     return found
 
 
+def command_seconds(log):
+    """The CPU time a command bench printed as 'cpu_s = N', or None when it printed none."""
+    found = None
+    for line in log.read_text(errors="replace").splitlines():
+        match = COMMAND.match(line.strip())
+        if match:
+            found = float(match.group(1))
+    return found
+
+
+def model_seconds(run):
+    """Analysis time of the model's block runs that a post script made inside a deck's run folder."""
+    return sum(analysis_seconds(log) or 0.0 for log in sorted(run.glob("model/model_*.log")))
+
+
 def runs(folder):
-    """(configuration, bench, run, seconds or None) for every run log of one sign-off folder, faults too."""
+    """(configuration, bench, run, seconds or None) for every run of one sign-off folder, faults too.
+
+    A deck's run counts the analysis time of its rusage and of any model block runs of its post
+    script; a command bench's run counts the CPU time that it printed itself.
+    """
     folder = pathlib.Path(folder)
     found = []
-    for log in sorted(folder.glob("spec/*/*/run.log")):
-        found.append((folder.name, log.parent.parent.name, log.parent.name, analysis_seconds(log)))
-    for log in sorted(folder.glob("faults/*/run/spec/*/*/run.log")):
-        fault = log.parents[4].name
-        found.append((folder.name, f"{log.parent.parent.name} under fault {fault}", log.parent.name,
-                      analysis_seconds(log)))
+    for prefix, faulted in (("spec", False), ("faults/*/run/spec", True)):
+        logs = [(log, analysis_seconds) for log in folder.glob(f"{prefix}/*/*/run.log")]
+        logs += [(log, command_seconds) for log in folder.glob(f"{prefix}/*/*/command.log")]
+        for log, reader in sorted(logs):
+            seconds = reader(log)
+            if seconds is not None and reader is analysis_seconds:
+                seconds += model_seconds(log.parent)
+            bench = log.parent.parent.name
+            if faulted:
+                bench = f"{bench} under fault {log.parents[4].name}"
+            found.append((folder.name, bench, log.parent.name, seconds))
     return found
 
 

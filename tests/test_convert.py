@@ -114,3 +114,53 @@ def test_analog_power_adds_vdd_and_vref():
 def test_a_missing_conversion_fails():
     with pytest.raises(WaveError):
         convert_figures(synthetic(CODES[:3], CODES[:3]), PERIOD, REFERENCE, 4)
+
+
+@pytest.mark.parametrize("given", [[51, 386, 639, 972], [53, 384, 639, 972]])
+def test_agreement_takes_the_largest_difference(monkeypatch, tmp_path, given):
+    import model.agree
+    from measure.convert import agreement
+
+    class Options:
+        reference = REFERENCE
+        input_shift = 0.03
+
+    class Comparator:
+        def tracked_code(self):
+            return 44
+
+    class Converter:
+        comparator = Comparator()
+
+    monkeypatch.setattr(model.agree, "model_codes", lambda *arguments: (np.array(given), Converter()))
+    for variable, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VRST", "0.3"), ("SIGNOFF_VCM", "0.45"),
+                            ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(variable, value)
+    found = conversions(synthetic(CODES, CODES), PERIOD, REFERENCE, VDD / 2)
+    figures = agreement(found, Options())
+    assert figures["code_diff_lsb"] == 2
+    assert figures["model_trim_code"] == 44
+
+
+def test_agreement_fails_outside_a_run(monkeypatch):
+    from measure.convert import agreement
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(WaveError):
+        agreement([], None)
+
+
+def test_total_power_adds_the_logic(tmp_path):
+    from measure.convert import total_power
+    report = tmp_path / "logic_power.txt"
+    report.write_text("Group Internal Switching Leakage Total\nlogic_power_uw = 49.5\n")
+    assert total_power(8.25, report) == {"logic_power_uw": 49.5, "power_uw": pytest.approx(57.75)}
+
+
+def test_total_power_fails_on_a_missing_or_garbled_report(tmp_path):
+    from measure.convert import total_power
+    with pytest.raises(WaveError):
+        total_power(8.25, tmp_path / "missing.txt")
+    report = tmp_path / "logic_power.txt"
+    report.write_text("logic_power_uw = lots\n")
+    with pytest.raises(WaveError):
+        total_power(8.25, report)

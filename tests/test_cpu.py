@@ -32,3 +32,22 @@ def test_last_figure_of_a_log_counts(tmp_path):
 
 def test_empty_folder_fails(tmp_path):
     assert main([str(tmp_path / "missing")]) == 1
+
+
+def test_command_benches_and_post_script_block_runs_count(tmp_path):
+    config = tmp_path / "kawa_sar"
+    model = config / "spec" / "model" / "typ_sample_1"
+    model.mkdir(parents=True)
+    (model / "command.log").write_text("sndr_db = 60\ncpu_s = 3.5\n")
+    silent = config / "spec" / "logic" / "typ"
+    silent.mkdir(parents=True)
+    (silent / "command.log").write_text("failures = 0\n")
+    convert = config / "spec" / "convert" / "typ"
+    write_log(convert, "Total analysis time (seconds) = 500\n")
+    (convert / "model").mkdir()
+    (convert / "model" / "model_dac.log").write_text("Total analysis time (seconds) = 0.5\n")
+    (convert / "model" / "model_comparator.log").write_text("Total analysis time (seconds) = 0.75\n")
+    found = runs(config)
+    assert ("kawa_sar", "model", "typ_sample_1", 3.5) in found
+    assert ("kawa_sar", "logic", "typ", None) in found
+    assert ("kawa_sar", "convert", "typ", 501.25) in found
