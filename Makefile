@@ -60,9 +60,10 @@ model-long: all
 	-signoff sim signoff/kawa_sar.toml model --corner typ --samples 300 -j $$(nproc) --out $(LONG)/model
 	test -s $(LONG)/model/spec/table.md
 
-sine-long: all
-	-signoff sim signoff/kawa_sar.toml model --corner typ --samples 0 --out $(LONG)/sine
-	python3 -m model.long $(LONG)/sine/spec/model/typ_temp_125 --temperature 125
+# a 64k-point sine on the blocks of the first 125 C sample that model-long ran
+sine-long:
+	test -d $(LONG)/model/spec/model/typ_temp_125_sample_1 || { echo "sine-long: run make model-long first"; exit 1; }
+	python3 -m model.long $(LONG)/model/spec/model/typ_temp_125_sample_1 --temperature 125
 
 # datasheet plots from the last sign-off of the kawa_sar configuration
 figures:

@@ -324,6 +324,7 @@ def simulate(folder, name, text, ngspice):
 def run(header, netlist, folder, reference, reset_level, input_shift=0.0, ngspice="ngspice"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
     values = simulate(folder, "model_dac", dac_deck(header, netlist), ngspice)
