@@ -17,24 +17,24 @@ def process_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def analysis_seconds(log):
-    """The last analysis time a run's log gives, or None when it gives none."""
+def last_seconds(log, pattern):
+    """The last figure of a log that matches a pattern, or None when none does."""
     found = None
     for line in log.read_text(errors="replace").splitlines():
-        match = ANALYSIS.match(line.strip())
+        match = pattern.match(line.strip())
         if match:
             found = float(match.group(1))
     return found
+
+
+def analysis_seconds(log):
+    """The last analysis time a run's log gives, or None when it gives none."""
+    return last_seconds(log, ANALYSIS)
 
 
 def command_seconds(log):
     """The CPU time a command bench printed as 'cpu_s = N', or None when it printed none."""
-    found = None
-    for line in log.read_text(errors="replace").splitlines():
-        match = COMMAND.match(line.strip())
-        if match:
-            found = float(match.group(1))
-    return found
+    return last_seconds(log, COMMAND)
 
 
 def model_seconds(run):

@@ -90,7 +90,7 @@ def offset_plot(spec, output, samples):
         axes.scatter(np.full(len(raw), position - 0.1), raw, marker="o", s=12, color="tab:gray",
                      label="before trim" if position == 0 else None)
         axes.scatter(np.full(len(residual), position + 0.1), residual, marker="x", s=16, color="tab:blue",
-                     label="after trim" if position == 0 else None)
+                     label="after trim, magnitude" if position == 0 else None)
         worst[corner] = max(abs(value) for value in residual)
     axes.axhline(2, color="tab:red", linewidth=0.6)
     axes.axhline(-2, color="tab:red", linewidth=0.6)
