@@ -148,4 +148,4 @@ No long run failed.
 - The stretch row on residual offset (0.9 mV) is missed in 3 of 40 samples, worst 0.975 mV. It needs a seventh trim bit, which the 6-bit array of the specification does not have.
 - For a few ns at the edges of track, the boot-gate cascode (up to 1.49 V, slow_cold) and the top_l reset cascode (up to 1.67 V, fast_cold) exceed VDD + 0.1 V. Steady track and hold are within it.
 - One shift run at the slow_cold_bcs crossing corner (sample 7) stops with "timestep too small" and has no figure.
-- The sign-off's CPU time (377 minutes in the run of 4ded8a6) is over the 240 minutes aimed at.
+- The sign-off's CPU time (433 minutes in the fresh-clone run of 9a6017c, 377 in that of 4ded8a6) is over the 240 minutes aimed at.
