@@ -80,7 +80,7 @@ CI prints the CPU time of every run after the sign-off (`python3 -m measure.cpu`
 | cdac | cdac_bridge, with and without the planted fault | 10 | 4 | 0 |
 | all | | 569 | 25,954 (433 minutes) | |
 
-The same decks took 17,818 s in the run of fcc65ee and 22,647 s in the run of 4ded8a6, during part of which the machine carried other simulations, so the CPU time of these runs varies by up to 45% from one sign-off to the next, for a cause not established here. The model adds 13 minutes and its planted fault 9. The whole sign-off misses its 240 minutes by 193 in this run, and convert (908 s) and restart (800 s) miss their 600 and 720 s. The trim and shift benches hold most of it, because the frontend adds 366 transistors to every decision that they simulate at a step of at most 0.1 ns, which the timestep stalls of their notes require. A 2-core machine would need over three hours of wall time, over CI's 120-minute limit. The misses are listed in signoff/pending.
+The same decks took 17,818 s in the run of fcc65ee and 22,647 s in the run of 4ded8a6, during part of which the machine carried other simulations, so the CPU time of these runs varies by nearly half from one sign-off to the next, for a cause not established here. The model adds 13 minutes and its planted fault 9. The whole sign-off misses its 240 minutes by 193 in this run, and convert (908 s) and restart (800 s) miss their 600 and 720 s. The trim and shift benches hold most of it, because the frontend adds 366 transistors to every decision that they simulate at a step of at most 0.1 ns, which the timestep stalls of their notes require. A 2-core machine would need over three hours of wall time, over CI's 120-minute limit. The misses are listed in signoff/pending.
 
 ## Running it
 
