@@ -100,12 +100,46 @@ def test_conversion_starts():
         power.conversion_starts(output.replace("conversion_start_ps = 40\n", ""))
 
 
+# a short dump of a clock and a counter, written here, whose window is cut at 100 and 300 ps
+WINDOW_DUMP = """$timescale
+	1ps
+$end
+$scope module power_bench $end
+$scope module core $end
+$var wire 1 ! clk $end
+$var wire 3 " count [2:0] $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+b000 "
+$end
+#100
+1!
+b001 "
+#150
+0!
+#200
+1!
+b010 "
+#250
+0!
+#300
+1!
+b011 "
+#350
+0!
+"""
+
+
 def test_window_holds_start_values_and_ends_on_end():
-    lines = power.window_vcd(case("flow_window.vcd").splitlines(), 100, 300)
+    lines = power.window_vcd(WINDOW_DUMP.splitlines(), 100, 300)
     body = lines[lines.index("$enddefinitions $end") + 1:]
     assert body[:5] == ["#100", "$dumpvars", "1!", 'b001 "', "$end"]
     assert body[5:] == ["#150", "0!", "#200", "1!", 'b010 "', "#250", "0!", "#300", "1!", 'b011 "']
     with pytest.raises(FlowError):
-        power.window_vcd(case("flow_window.vcd").splitlines(), 100, 500)
+        power.window_vcd(WINDOW_DUMP.splitlines(), 100, 500)
     with pytest.raises(FlowError):
         power.window_vcd(["#0", "1!"], 0, 10)
