@@ -53,7 +53,7 @@ def runs(folder):
     for prefix, faulted in (("spec", False), ("faults/*/run/spec", True)):
         logs = [(log, analysis_seconds) for log in folder.glob(f"{prefix}/*/*/run.log")]
         logs += [(log, command_seconds) for log in folder.glob(f"{prefix}/*/*/command.log")]
-        for log, reader in sorted(logs):
+        for log, reader in sorted(logs, key=lambda item: item[0]):
             seconds = reader(log)
             if seconds is not None and reader is analysis_seconds:
                 seconds += model_seconds(log.parent)

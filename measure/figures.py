@@ -12,8 +12,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from model.blocks import BlockRunError, run  # noqa: E402
-from model.converter import Converter  # noqa: E402
+from model.agree import converter_from  # noqa: E402
+from model.blocks import BlockRunError  # noqa: E402
 from model.linearity import dnl_inl, transition_levels  # noqa: E402
 from model.spectrum import CYCLES, POINTS, sine_input  # noqa: E402
 
@@ -42,8 +42,8 @@ def model_run(folder, temperature, seed):
     """The model with block runs on the cells and header of one model run folder."""
     folder = Path(folder)
     try:
-        blocks = run(folder / "header.spice", folder / "cells.spice", folder / "figures", 0.9, 0.3)
-        return Converter(blocks.dac(), blocks.comparator(), temperature, 0.45, seed)
+        return converter_from(folder / "header.spice", folder / "cells.spice", folder / "figures", temperature,
+                              seed=seed)
     except BlockRunError as error:
         raise FigureError(f"{folder}: {error}") from None
 
@@ -112,6 +112,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     spec = Path(options.run) / "spec"
     output = Path(options.output)
+    output.mkdir(parents=True, exist_ok=True)
     try:
         converter = model_run(spec / "model" / f"typ_sample_{options.sample}", 27.0, 1)
         dnl, inl = linearity_plot(converter, output / "linearity.png",

@@ -31,6 +31,13 @@ def header_of(deck_path, folder):
     return header
 
 
+def converter_from(header, netlist, folder, temperature, reference=0.9, reset_level=0.3, common_mode=0.45,
+                   input_shift=0.0, seed=1):
+    """The model with block runs in folder on a header and a cells netlist."""
+    blocks = run(header, netlist, folder, reference, reset_level, input_shift)
+    return Converter(blocks.dac(), blocks.comparator(), temperature, common_mode, seed)
+
+
 def model_codes(run_folder, differentials, reference, reset_level, common_mode, temperature, input_shift):
     """Codes of the model, noise off, for the inputs that a run sampled, with block runs on its cells."""
     run_folder = Path(run_folder)
@@ -39,7 +46,7 @@ def model_codes(run_folder, differentials, reference, reset_level, common_mode, 
     netlist = run_folder / "cells.spice"
     if not netlist.exists():
         raise BlockRunError(f"{netlist} is missing")
-    blocks = run(header, netlist, folder, reference, reset_level, input_shift)
-    converter = Converter(blocks.dac(), blocks.comparator(), temperature, common_mode)
+    converter = converter_from(header, netlist, folder, temperature, reference, reset_level, common_mode,
+                               input_shift)
     codes = converter.convert(np.asarray(differentials, dtype=float), noisy=False)
     return codes, converter

@@ -8,8 +8,8 @@ import numpy as np
 
 from measure.cpu import process_seconds
 
-from .blocks import BlockRunError, run
-from .converter import Converter
+from .agree import converter_from
+from .blocks import BlockRunError
 from .linearity import dnl_inl, transition_levels
 from .spectrum import CYCLES, input_frequency, sine_input, sndr_db
 
@@ -33,17 +33,16 @@ def main(argv=None):
         common_mode = float(environment("SIGNOFF_VCM"))
         temperature = float(environment("SIGNOFF_TEMP"))
         sample = os.environ.get("SIGNOFF_SEED") or "0"
-        blocks = run(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                     environment("SIGNOFF_DIR"), reference, reset_level)
-        dac = blocks.dac()
-        comparator = blocks.comparator()
+
+        # the noise draws take their own seed, fixed and distinct for every mismatch sample
+        seed = NOISE_SEED + int(sample)
+        converter = converter_from(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                                   environment("SIGNOFF_DIR"), temperature, reference, reset_level,
+                                   common_mode, seed=seed)
     except BlockRunError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-
-    # the noise draws take their own seed, fixed and distinct for every mismatch sample
-    seed = NOISE_SEED + int(sample)
-    converter = Converter(dac, comparator, temperature, common_mode, seed)
+    dac, comparator = converter.dac, converter.comparator
     levels = transition_levels(converter)
     dnl, inl = dnl_inl(levels)
     codes = converter.convert(sine_input(reference, options.level_dbfs))

@@ -65,7 +65,6 @@ class Converter:
         self.comparator = comparator
         self.kelvin = temperature + 273.15
         self.common_mode = common_mode
-        self.seed = seed
         self.random = np.random.default_rng(seed)
 
     @classmethod

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .blocks import BlockRunError, run
-from .converter import Converter
+from .agree import converter_from
+from .blocks import BlockRunError
 from .linearity import dnl_inl, transition_levels
 from .spectrum import sine_input, sndr_db
 
@@ -24,8 +24,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     folder = Path(options.folder)
     try:
-        blocks = run(folder / "header.spice", folder / "cells.spice", folder / "long", 0.9, 0.3)
-        converter = Converter(blocks.dac(), blocks.comparator(), options.temperature, 0.45, options.seed)
+        converter = converter_from(folder / "header.spice", folder / "cells.spice", folder / "long",
+                                   options.temperature, seed=options.seed)
     except BlockRunError as error:
         print(f"long: {error}", file=sys.stderr)
         return 1
