@@ -47,7 +47,7 @@ test: logic
 # signoff's exit status also counts the rows that have no figure yet, so the run is judged by its
 # own measurement, which fails on a missing, garbled or short table
 convert: MEASURE_ARGS = --conversions 4
-convert restart: logic
+convert restart: $(BUILD)/sar_logic_cosim.so $(BUILD)/layout/cdac.gds $(BUILD)/flow/logic_power.txt
 	@echo "$@: the whole converter on transistors at typ, about $(MINUTES_$@) minutes on one core"
 	-signoff sim signoff/kawa_sar.toml $@ --corner typ
 	python3 -m measure.$@ $(BUILD)/signoff/kawa_sar.sim.$@/spec/$@/typ/$@.txt --reference 0.9 $(MEASURE_ARGS)

@@ -92,7 +92,7 @@ On a fresh machine, from the repository's root:
 make setup && make convert
 ```
 
-builds the logic for d_cosim, the DAC layout, and the logic's routed block with its power report, then runs the whole converter on transistors at the typical corner, which takes about 12 minutes on one core (the command says so before it starts). It prints each code with its ideal value, the trim code at each DONE and the other figures. signoff's own table follows. The command fails only when the run itself fails, that is when its measurement finds no complete table of four conversions. `make restart` runs the restart bench the same way (about 16 minutes).
+builds the logic for d_cosim, the DAC layout, and the logic's routed block with its power report, then runs the whole converter on transistors at the typical corner, which takes about 12 minutes on one core (the command says so before it starts). It prints each code with its ideal value, the trim code at each DONE and the other figures. signoff's own table follows. The command fails only when the run itself fails, that is when its measurement finds no complete table of four conversions. `make restart` builds the same logic, layout and power report first and then runs the restart bench (about 16 minutes).
 
 `make` takes the logic through the kit's OpenROAD flow scripts (ihp-sg13g2, sg13g2_stdcell) to a routed and filled block in build/flow, in about two minutes. It then simulates the routed netlist in Icarus Verilog through the convert bench's calibration and four conversions and writes the logic's power at typical to build/flow/logic_power.txt, which convert's post script adds to the analog power. `python3 -m flow.timing`, the flow bench, prints the route violations and the derated setup and hold slack at the slow and fast Liberty corners. The logic's self-checking bench runs with `python3 -m verify.logic` (cocotb on Icarus, with the Python model as the comparator) and prints failures and checks. The reset test runs with `python3 -m verify.reset` and prints unknown_outputs. Both write their files under build/verify/, or under $SIGNOFF_DIR when signoff runs them. The tests run with
 
