@@ -1,6 +1,7 @@
 kawa-sar convert: whole converter from a supply ramp, calibration, four dc inputs
 .include spice/sar_logic.spice
 .include spice/frontend.spice
+.include spice/dac_array.spice
 .include spice/kawa_sar_core.spice
 .include benches/macro_pins.spice
 

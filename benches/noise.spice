@@ -1,5 +1,6 @@
 noise bench: comparator input-referred noise over its integration phase on the dac top plates, estimated from .noise
 .include spice/frontend.spice
+.include spice/dac_array.spice
 .csparam supply={vdd}
 .csparam reset_level={vrst}
 .option noinit
@@ -9,6 +10,7 @@ noise bench: comparator input-referred noise over its integration phase on the d
 * supplies and references
 vsupply supply 0 {vdd}
 rsupply supply vdd 1 noisy=0
+xdecap vdd 0 decap $ the macro's own supply decoupling
 vref_source vref_in 0 {vref}
 rref vref_in vref 10 noisy=0
 

@@ -1,5 +1,6 @@
 probe bench: trip point of the offset probe with the plates holding code 0, then code 1023
-.include spice/frontend.spice
+.include spice/dac_array.spice
+.include spice/calibration_view.spice
 .param period=40n evaluate=15n
 .csparam supply={vdd} clock_period={period}
 
@@ -13,9 +14,10 @@ probe bench: trip point of the offset probe with the plates holding code 0, then
 * supply
 vsup sup 0 {vdd}
 rsup sup vdd 1
+xdecap vdd 0 decap $ the macro's own supply decoupling
 cw_vdd vdd 0 50f $ n-wells and rails of the cells on this supply
 
-* references and inputs
+* references
 vref_source vref_in 0 {vref}
 rref vref_in vref 10
 vrst_source vrst_in 0 {vrst}
@@ -23,21 +25,15 @@ vdp rstp_in vrst_in dc 0
 vdn rstn_in vrst_in dc 0
 rrstp rstp_in vrstp 10
 rrstn rstn_in vrstn 10
-vcm_source cm_in 0 {vcm}
-rinp cm_in vinp 1k
-rinn cm_in vinn 1k
 
-* last code on the bottom plates: p bits on bits_p, n bits on bits_n
-vbits_p bits_p_in 0 0
-vbits_n bits_n_in 0 {vdd}
-xbbits_p bits_p bits_p_in vdd 0 sg13g2_buf_4
-xbbits_n bits_n bits_n_in vdd 0 sg13g2_buf_4
+* last code on the bottom plates, as the drivers' output gates: low for a bit that is set
+vgates_p gates_p_in 0 {vdd}
+vgates_n gates_n_in 0 0
+xbgates_p gates_p gates_p_in vdd 0 sg13g2_buf_4
+xbgates_n gates_n gates_n_in vdd 0 sg13g2_buf_4
 
-* samplers, drivers and dac: track low, top plates reset to vrstp and vrstn
-xfe vinp vinn top_mp top_lp top_mn top_ln 0 vdd
-+ bits_p bits_p bits_p bits_p bits_p bits_p bits_p bits_p bits_p bits_p
-+ bits_n bits_n bits_n bits_n bits_n bits_n bits_n bits_n bits_n bits_n
-+ vref vrstp vrstn vdd 0 frontend
+* calibration view: top plates reset to vrstp and vrstn
+xview top_mp top_lp top_mn top_ln vdd gates_p gates_p gates_n gates_n vref vrstp vrstn vdd 0 calibration_view
 
 * comparator clock, one decision a period, evaluating while clk is low from 20 ns on
 vclk clk_in 0 pulse({vdd} 0 20n 0.5n 0.5n {evaluate} {period})
@@ -99,8 +95,8 @@ while pattern < 2
     let steps = 10
   else
     destroy all
-    alter vbits_p dc = supply
-    alter vbits_n dc = 0
+    alter vgates_p dc = 0
+    alter vgates_n dc = supply
     let low = trips[0] - 0.0032
     let high = trips[0] + 0.0032
     let steps = 7

@@ -1,6 +1,7 @@
 kawa-sar restart: inputs beyond full scale, then reset in the middle of a conversion and a fresh calibration
 .include spice/sar_logic.spice
 .include spice/frontend.spice
+.include spice/dac_array.spice
 .include spice/kawa_sar_core.spice
 .include benches/macro_pins.spice
 

@@ -1,9 +1,11 @@
 settle: full-scale step through the samplers onto the dac, then hold and the first trial
 .include spice/frontend.spice
+.include spice/dac_array.spice
 
 * supplies and references
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
+xdecap vdd 0 decap $ the macro's own supply decoupling
 vref_source vref_in 0 {vref}
 rref vref_in vref 10
 vrst_source vrst_in 0 {vrst}
@@ -66,15 +68,15 @@ cw_inn vinn 0 15f $ input pin to sampler, 100 um of metal3 at 0.15 fF/um
 .save v(inn_in) v(inp_in) v(rst_top) v(top_ln) v(top_lp) v(top_mn) v(top_mp) v(track) v(vdd) v(vinn) v(vinp)
 + v(vref) v(vrst) v(xfe.botn10) v(xfe.botn5) v(xfe.botn6) v(xfe.botn7) v(xfe.botn8) v(xfe.botn9) v(xfe.botp10)
 + v(xfe.botp5) v(xfe.botp6) v(xfe.botp7) v(xfe.botp8) v(xfe.botp9) v(xfe.xdn9.down) v(xfe.xdp9.up_bar)
-+ v(xfe.xsn.boot_bottom) v(xfe.xsn.boot_gate) v(xfe.xsn.boot_top) v(xfe.xsn.cascode) v(xfe.xsn.gate_m)
-+ v(xfe.xsn.hold_4) v(xfe.xsn.hold_last) v(xfe.xsn.hold_late) v(xfe.xsn.kick) v(xfe.xsn.low_rail)
-+ v(xfe.xsn.pass_gate) v(xfe.xsn.pulse) v(xfe.xsn.pulse_mid) v(xfe.xsn.reset_bar) v(xfe.xsn.reset_gate)
-+ v(xfe.xsn.reset_l) v(xfe.xsn.reset_late) v(xfe.xsn.reset_mid) v(xfe.xsn.track_1) v(xfe.xsn.track_2)
++ v(xfe.xsn.boot_bottom) v(xfe.xsn.boot_gate) v(xfe.xsn.boot_top) v(xfe.xsn.cascode) v(xfe.xarray.xrn.gate_m)
++ v(xfe.xsn.hold_4) v(xfe.xsn.hold_last) v(xfe.xsn.hold_late) v(xfe.xarray.xrn.kick) v(xfe.xarray.xrn.low_rail)
++ v(xfe.xsn.pass_gate) v(xfe.xarray.xrn.pulse) v(xfe.xarray.xrn.pulse_mid) v(xfe.xarray.xrn.reset_bar) v(xfe.xarray.xrn.reset_gate)
++ v(xfe.xarray.xrn.reset_l) v(xfe.xarray.xrn.reset_late) v(xfe.xarray.xrn.reset_mid) v(xfe.xsn.track_1) v(xfe.xsn.track_2)
 + v(xfe.xsn.track_3) v(xfe.xsn.track_5) v(xfe.xsn.track_late) v(xfe.xsn.track_later) v(xfe.xsp.boot_bottom)
-+ v(xfe.xsp.boot_gate) v(xfe.xsp.boot_top) v(xfe.xsp.cascode) v(xfe.xsp.gate_m) v(xfe.xsp.hold_4)
-+ v(xfe.xsp.hold_last) v(xfe.xsp.hold_late) v(xfe.xsp.kick) v(xfe.xsp.low_rail) v(xfe.xsp.pass_gate)
-+ v(xfe.xsp.pulse) v(xfe.xsp.pulse_mid) v(xfe.xsp.reset_bar) v(xfe.xsp.reset_gate) v(xfe.xsp.reset_l)
-+ v(xfe.xsp.reset_late) v(xfe.xsp.reset_mid) v(xfe.xsp.track_1) v(xfe.xsp.track_2) v(xfe.xsp.track_3)
++ v(xfe.xsp.boot_gate) v(xfe.xsp.boot_top) v(xfe.xsp.cascode) v(xfe.xarray.xrp.gate_m) v(xfe.xsp.hold_4)
++ v(xfe.xsp.hold_last) v(xfe.xsp.hold_late) v(xfe.xarray.xrp.kick) v(xfe.xarray.xrp.low_rail) v(xfe.xsp.pass_gate)
++ v(xfe.xarray.xrp.pulse) v(xfe.xarray.xrp.pulse_mid) v(xfe.xarray.xrp.reset_bar) v(xfe.xarray.xrp.reset_gate) v(xfe.xarray.xrp.reset_l)
++ v(xfe.xarray.xrp.reset_late) v(xfe.xarray.xrp.reset_mid) v(xfe.xsp.track_1) v(xfe.xsp.track_2) v(xfe.xsp.track_3)
 + v(xfe.xsp.track_5) v(xfe.xsp.track_late) v(xfe.xsp.track_later)
 
 .control
@@ -116,7 +118,7 @@ let driver_margin_ns = (drivers_on - switches_open)*1e9
 
 print error_lsb residue_lsb driver_margin_ns
 
-* device voltages of both samplers for the stress measure
+* device voltages of both samplers and top-plate resets for the stress measure
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt all

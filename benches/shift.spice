@@ -1,29 +1,31 @@
 shift bench: trim search with one input device's threshold raised 30 mV, then tracking after the temperature and the supply move
-.include spice/frontend.spice
+.include spice/dac_array.spice
+.include spice/calibration_view.spice
 .param period=40n evaluate=15n
 .csparam supply={vdd} clock_period={period}
 
 * reltol 1e-4 (the kit's default) with a 0.1 ns step limit, as in the trim bench. without the
 * limit a step could leap into the latch's regeneration and stall there ('timestep too small'), in
-* 3 of 8 samples at slow_hot. with it, 1 of 64 runs still stalled (slow_cold_bcs sample 7);
-* reltol 1e-5 with no limit took as much CPU and stalled in 2 of 35.
+* 3 of 8 samples at slow_hot. reltol 1e-5 with no limit took as much CPU and stalled in 2 of 35.
 .option noinit
 
 * the output latch starts in a set state, since an operating point with both nand inputs high
 * settles on its metastable point and the transient then stalls resolving it
 .ic v(outp)=0 v(outn)={vdd}
 
-* the samplers' gate_m rails are held by capacitors alone, so the operating point starts them at
+* the top resets' gate_m rails are held by capacitors alone, so the operating point starts them at
 * ground; without a start it found no solution in one mismatch sample at fast_cold
-.nodeset v(xfe.xsp.low_rail)=0 v(xfe.xsn.low_rail)=0 v(xfe.xsp.gate_m)=0 v(xfe.xsn.gate_m)=0
+.nodeset v(xview.xarray.xrp.low_rail)=0 v(xview.xarray.xrn.low_rail)=0
++ v(xview.xarray.xrp.gate_m)=0 v(xview.xarray.xrn.gate_m)=0
 
 * supply
 vsup sup 0 {vdd}
 rsup sup vdd 1
+xdecap vdd 0 decap $ the macro's own supply decoupling
 cw_vdd vdd 0 50f $ n-wells and rails of the cells on this supply
 btemp temperature 0 v=temper
 
-* references and inputs
+* references
 vref_source vref_in 0 {vref}
 rref vref_in vref 10
 vrst_source vrst_in 0 {vrst}
@@ -31,14 +33,9 @@ vdp rstp_in vrst_in dc 0
 vdn rstn_in vrst_in dc 0
 rrstp rstp_in vrstp 10
 rrstn rstn_in vrstn 10
-vcm_source cm_in 0 {vcm}
-rinp cm_in vinp 1k
-rinn cm_in vinn 1k
 
-* samplers, drivers and dac: bits and track low, top plates reset to vrstp and vrstn
-xfe vinp vinn top_mp top_lp top_mn top_ln 0 vdd
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vref vrstp vrstn vdd 0 frontend
+* calibration view: top plates reset to vrstp and vrstn, every bottom plate grounded by its driver
+xview top_mp top_lp top_mn top_ln vdd vdd vdd vdd vdd vref vrstp vrstn vdd 0 calibration_view
 
 * comparator clock, one decision a period, evaluating while clk is low from 20 ns on
 vclk clk_in 0 pulse({vdd} 0 20n 0.5n 0.5n {evaluate} {period})

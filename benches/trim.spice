@@ -1,5 +1,6 @@
-trim bench: comparator offset search and trip points on the dac top plates through the samplers and drivers
-.include spice/frontend.spice
+trim bench: comparator offset search and trip points on the dac top plates, calibration view
+.include spice/dac_array.spice
+.include spice/calibration_view.spice
 .csparam supply={vdd}
 .csparam reset_level={vrst}
 .option noinit
@@ -9,9 +10,9 @@ trim bench: comparator offset search and trip points on the dac top plates throu
 .ic v(outp)=0 v(outn)={vdd}
 
 * supplies and references
-* no rail capacitor on vdd, whose 50 fs time constant with the 1 Ohm source only stiffens the run
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
+xdecap vdd 0 decap $ the macro's own supply decoupling
 vref_source vref_in 0 {vref}
 rref vref_in vref 10
 
@@ -21,27 +22,10 @@ rrstp vrstp_in vrstp 10
 vrstn_source vrstn_in 0 {vrst}
 rrstn vrstn_in vrstn 10
 
-* inputs at the common mode
-vcm_source vcm_in 0 {vcm}
-rinp vcm_in vinp 1k
-rinn vcm_in vinn 1k
-cw_inp vinp 0 15f $ input pin to sampler, 100 um of metal3
-cw_inn vinn 0 15f $ input pin to sampler, 100 um of metal3
-
-* top plates held in reset, track low, every bit low
-* the bits never move here, so one buffer a side holds them
-vlow low_in 0 0
+* top plates held in reset, every bottom plate grounded by its driver
 vhigh high_in 0 {vdd}
-xbtrack track low_in vdd 0 sg13g2_buf_4
 xbrst rst_top high_in vdd 0 sg13g2_buf_2
-xbbitp bitp low_in vdd 0 sg13g2_buf_1
-xbbitn bitn low_in vdd 0 sg13g2_buf_1
-
-* samplers, drivers and dac
-xfe vinp vinn top_mp top_lp top_mn top_ln track rst_top
-+ bitp bitp bitp bitp bitp bitp bitp bitp bitp bitp
-+ bitn bitn bitn bitn bitn bitn bitn bitn bitn bitn
-+ vref vrstp vrstn vdd 0 frontend
+xview top_mp top_lp top_mn top_ln rst_top vdd vdd vdd vdd vref vrstp vrstn vdd 0 calibration_view
 
 * comparator clock, evaluating while clk is low. the cycle is 40 ns, since every time point of the
 * run is at most 0.1 ns apart: 18 ns of evaluation hold a decision at every corner, and 21 ns of

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand and in Python, without circuit simulation, and reported only faults they could show. The landed first circuit was reviewed a second time, by reading its netlists, benches and waveforms with single-bench runs where a case needed one, a profile of the whole-circuit run and an RTL bench of random resets. That round added R1 to R9 below. The table keeps each finding with its fix and the run that covers it. Where a run has not been made yet, the table says so.
+The plan was reviewed before any design work by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand and in Python, without circuit simulation, and reported only faults they could show. The landed first circuit was reviewed a second time, by reading its netlists, benches and waveforms with single-bench runs where a case needed one, a profile of the whole-circuit run and an RTL bench of random resets. That round added R1 to R9 below. A third review of the whole specification as built added R10 to R17, and R18 came from the crossing run that stalled. The table keeps each finding with its fix and the run that covers it. Where a run has not been made yet, the table says so.
 
 Findings
 --------
@@ -100,6 +100,51 @@ Findings
      - hides or fakes a reset-test result
      - The reset test is to pull RST_N low after time zero, judge the outputs from then on and check each port separately.
      - not covered yet: the Icarus reset test is not written and is listed as open
+   * - R10
+     - OpenSTA adds a pin's unconditional internal-power table on top of the state-dependent table that applies for the kit flops (sg13g2_dfrbpq_1, typical Liberty). An idle register reports 62.6 fJ a cycle, the sum of two tables of about 31.5 fJ, where the flop's transistor netlist draws 19.3 fJ at 8 MHz. Without the unconditional table on the 115 pins that also have state tables the logic reads 31.0 uW instead of 49.8.
+     - misstates the power row by 19 uW
+     - The logic's power is to be taken with a Liberty copy, made at build time by a committed generator, in which each table without a condition gets the condition of the states that the other tables leave. Idle flops with D = Q = 0 and 1, a toggling flop and the clock gate, each simulated from the kit's transistor netlist at the Liberty's slew and load, are to read between 1 and 2 times that figure.
+     - not built yet: the power row still adds the 49.8 uW that OpenSTA reports with the kit's Liberty
+   * - R11
+     - The 74 registers take their clock every cycle, though DOUT, TRIM, the code and the tracking registers change at most once a conversion and the register trial repeats what the count holds.
+     - loses margin (power 57.9 of 60 uW)
+     - DOUT and the tracking registers (code, up and probes) are to be clock-gated through the platform's OPENROAD_CLKGATE module (sg13g2_lgcp_1), registers that repeat the count are to be dropped, and the logic is to stay within 15 uW at typical. TRIM, search, track, rst_top and the reset synchroniser keep their own edges.
+     - not built yet
+   * - R12
+     - At the start of every track the LSB plates fall from the last code to ground while L's reset switch (about 12 kOhm through its cascode) holds it. L falls to -0.35 V at typ and fast_hot, forward-biasing the junctions on L, and the top_l reset cascode sees Vgd of 1.67 V for 4 to 10 ns at every corner.
+     - breaks reliability each conversion
+     - The LSB bits of both sides are to be cleared at the edge that decides bit 0, while L and M float, and the top plates reset one edge later, so that a floating L returns to about VRST for every code.
+     - not built yet: listed in signoff/pending (sampler_transient_stress). settle shows the top_l cascode's peak of 1.55 V at typ (2026-12-22, signoff sim).
+   * - R13
+     - At the end of track boot_bottom is grounded late, so the boot-gate discharge cascode carries contention current at Vds up to 1.49 V (slow_cold).
+     - breaks reliability (hot carriers)
+     - boot_bottom is to be grounded early, on hold_late.
+     - not built yet: listed in signoff/pending (sampler_transient_stress)
+   * - R14
+     - Near full scale the first trial takes M to -0.13 V (-0.28 V for an input beyond full scale), and after the latch resolves the input PMOS keeps a Vgs of 1.42 to 1.46 V for 55 to 58 ns at fast_cold. No bench measures it.
+     - breaks reliability, unmeasured
+     - The comparator's devices are to be measured with the samplers' over whole conversions and mended, or listed with the duration.
+     - not built yet: listed in signoff/pending (comparator_transient_stress) with the review's figures, which no bench of this project has reproduced yet
+   * - R15
+     - The model's trim step uses only the P side's current, so with the 30 mV shift it is 1.22 times too large and the model's trim codes are 2 to 4 below the transistors' (44 against 47 at typ). The agree row passed with the trim three codes off, and at fast_hot the model read every code one high.
+     - hides model errors
+     - The step is to use the mean of both sides' currents, and convert's post script is to print the model's trim code against the transistors' with a project row of at most one code at every corner.
+     - not built yet
+   * - R16
+     - The whole sign-off took 297 to 433 minutes of CPU, so a 2-core machine needs over 2.5 hours against CI's 120 minutes. trim and shift held 72% of it, and in a trim run 71% of each time point was the static frontend (22 drivers and two bootstrap circuits) evaluated during calibration.
+     - breaks CI on a smaller machine
+     - trim, shift and probe simulate the calibration view: the extracted DAC with both top-plate resets (the level dac_array, which the frontend is built from) and each bottom plate held by its driver's output pair in the state that the logic leaves, with the driver logic, the drive enables and the samplers left out. This narrows R4. What the view leaves out is common-mode (the bootstrap capacitors, the drivers' gates and wells), which becomes offset only through asymmetry, so the view_check bench runs the whole frontend and the view side by side with the inn threshold raised 30 mV, at trim code 47 with the search unit on, once with every plate grounded and once after code 1023, and the project row view_trip holds the two trip points within 0.1 mV. convert, restart, settle and noise keep the whole frontend.
+     - view_check at typ: both trip points equal to the bisection's 0.01 mV in both states (signoff sim, 2026-12-22); at five corners in CI. The trim bench took 28 to 31 s of CPU a mismatch sample at typ against 82 to 90 s with the whole frontend, run side by side (signoff sim, 2026-12-22). The CPU table from CI is in the README.
+   * - R17
+     - Smaller faults: convert's post script defaults its input shift to 30 mV, a second copy of the deck's value. The logic bench's reset check leaves out en_n, search, TRIM and DOUT while RST_N is held. A top-reset comment gives gate_m at -0.2 V where slow_cold shows +0.11 V (N) and -0.17 V (P). The datasheet does not say that DNL and INL are end-point figures.
+     - cosmetic to hides an error
+     - Read the shift from the run, check every output in reset, correct the comment, state the definition.
+     - not built yet
+   * - R18
+     - The benches fed VDD through 1 Ohm with no decoupling on the macro, which a user of the macro would expect to find there. The shift run at slow_cold_bcs, mismatch sample 7, stopped with 'timestep too small' in the latch's regeneration, and the same run went through with 10 pF of decoupling beside the 1 Ohm.
+     - breaks a crossing row; misstates the supply
+     - The macro carries its own decoupling, the cell decap (an NMOS gate capacitor of about 10 pF, 800 um2), on VDD in kawa_sar_core. Every bench that has a supply puts it beside the 1 Ohm of the pin. The pin resistance stays at 1 Ohm.
+     - shift at slow_cold_bcs ran all 8 mismatch samples through on the calibration view with the decap, sample 7 with a residual of 0.75 mV and a drift residual of 0.85 mV (signoff sim, 2026-12-22). The calibration view and the decap came in together, and the run did not separate their effects.
 
 Crossing corners
 ----------------

@@ -1,4 +1,4 @@
-"""Worst terminal voltages of the samplers' transistors in the settle run."""
+"""Worst terminal voltages of the samplers' and top-plate resets' transistors in the settle run."""
 
 import argparse
 import sys
@@ -60,39 +60,52 @@ def instance(lines, name, cell):
     raise NetlistError(f"no instance {name} of {cell}")
 
 
-def transistors(path):
-    """Name, drain, gate, source and the port list of every MOS in the sampler."""
-    ports, body = subcircuit(path, "sampler")
+def transistors(path, cell):
+    """Name, drain, gate and source of every MOS of one cell, with the cell's port list."""
+    ports, body = subcircuit(path, cell)
     found = [(words[0], words[1], words[2], words[3]) for words in body
              if len(words) > 5 and words[5] in MOS_MODELS]
     if not found:
-        raise NetlistError(f"{path} holds no sg13_lv transistor in sampler")
+        raise NetlistError(f"{path} holds no sg13_lv transistor in {cell}")
     return ports, found
 
 
-def bench_net(net, path, frontend_ports, frontend_nets):
-    """Name of a frontend net as the bench's table calls it."""
-    if net in frontend_ports:
-        return frontend_nets[frontend_ports.index(net)]
-    return f"{path}.{net}"
+def cell_nodes(deck_file, levels):
+    """Map from the innermost cell's node names to the bench's, with the cell's transistors.
 
-
-def sampler_nodes(sampler_file, frontend_file, deck_file, frontend_name, side_name):
-    """Map from the sampler's own node names to the bench's for one side."""
-    sampler_ports, devices = transistors(sampler_file)
-    frontend_ports, frontend_body = subcircuit(frontend_file, "frontend")
-    side_nets = instance(frontend_body, side_name, "sampler")
-    frontend_nets = instance([line.split() for line in logical_lines(deck_file)], frontend_name, "frontend")
-    if len(side_nets) != len(sampler_ports) or len(frontend_nets) != len(frontend_ports):
-        raise NetlistError("an instance's net count differs from its subcircuit's ports")
-    names = {}
-    for port, net in zip(sampler_ports, side_nets):
-        names[port] = bench_net(net, frontend_name, frontend_ports, frontend_nets)
-    prefix = f"{frontend_name}.{side_name}"
+    levels runs from the bench down, one (file, cell, instance) a level; a net of a level that is
+    not one of its ports is named by the instance path, as ngspice names it.
+    """
+    lines = [line.split() for line in logical_lines(deck_file)]
+    names, path = {}, ""
+    for index, (path_file, cell, name) in enumerate(levels):
+        ports, body = subcircuit(path_file, cell)
+        nets = instance(lines, name, cell)
+        if len(nets) != len(ports):
+            raise NetlistError(f"{name} has {len(nets)} nets for the {len(ports)} ports of {cell}")
+        if index == 0:
+            names = dict(zip(ports, nets))
+        else:
+            names = {port: names.get(net, f"{path}.{net}") for port, net in zip(ports, nets)}
+        path = f"{path}.{name}" if path else name
+        lines = body
+    _, devices = transistors(levels[-1][0], levels[-1][1])
     for _, drain, gate, source in devices:
         for node in (drain, gate, source):
-            names.setdefault(node, f"{prefix}.{node}")
+            names.setdefault(node, f"{path}.{node}")
     return names, devices
+
+
+def frontend_sides(spice, instance_name="xfe"):
+    """Hierarchy of each sampler and top-plate reset below the frontend instance of a bench."""
+    frontend = (f"{spice}/frontend.spice", "frontend", instance_name)
+    array = (f"{spice}/dac_array.spice", "dac_array", "xarray")
+    return {
+        "xsp": [frontend, (f"{spice}/sampler.spice", "sampler", "xsp")],
+        "xsn": [frontend, (f"{spice}/sampler.spice", "sampler", "xsn")],
+        "xrp": [frontend, array, (f"{spice}/top_reset.spice", "top_reset", "xrp")],
+        "xrn": [frontend, array, (f"{spice}/top_reset.spice", "top_reset", "xrn")],
+    }
 
 
 def steady(time, track, threshold, stop):
@@ -146,8 +159,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.stress")
     parser.add_argument("table", help="wrdata table, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("--deck", required=True, help="the bench deck that instantiates the frontend")
-    parser.add_argument("--frontend", default="spice/frontend.spice")
-    parser.add_argument("--sampler", default="spice/sampler.spice")
+    parser.add_argument("--spice", default="spice", help="folder of the frontend and its cells")
     parser.add_argument("--instance", default="xfe")
     parser.add_argument("--stop", type=float, required=True, help="end of the window in seconds")
     parser.add_argument("--supply", type=float, default=None, help="VDD; default $SIGNOFF_VDD")
@@ -155,8 +167,8 @@ def main(argv=None):
     options.supply = corner_value(parser, options.supply, "SIGNOFF_VDD", "--supply")
     table = run_file(options.table)
     try:
-        sides = {side: sampler_nodes(options.sampler, options.frontend, options.deck, options.instance, side)
-                 for side in ("xsp", "xsn")}
+        sides = {side: cell_nodes(options.deck, levels)
+                 for side, levels in frontend_sides(options.spice, options.instance).items()}
         figures, places = stress_figures(Waves.read(table), sides, options.supply, options.stop)
     except (WaveError, NetlistError) as error:
         print(f"stress: {error}", file=sys.stderr)

@@ -1,6 +1,6 @@
 """Block runs in ngspice that give the model its parameters at one corner and mismatch sample.
 
-The DAC run holds the extracted cdac with both samplers in hold (their off reset switches on the
+The DAC run holds the extracted cdac with both top-plate resets open (their off switches on the
 top nodes) and the comparator's inputs on M, every DAC node on a source. The comparator run holds
 the comparator and trim array on the top-plate reset level, timed and analysed by the noise
 bench's method.
@@ -43,19 +43,17 @@ def source_name(node):
 DAC_DECK = """model block run: dac capacitance
 .include {header}
 .include {netlist}
-* the hold state leaves the sampler's gate_m and low_rail floating at dc, so the operating point
+* the hold state leaves the top reset's gate_m and low_rail floating at dc, so the operating point
 * failed at slow_cold without a shunt. 1 TOhm is 1e-6 of the susceptance read at 1 MHz.
 .option noinit rshunt=1e12
 
-* every dac node on a source, tops at the reset level, samplers in hold
+* every dac node on a source, tops at the reset level, top-plate resets open
 vsupply vdd 0 {{vdd}}
 {dac_sources}
-vtrack track 0 0
 vreset rst_top 0 0
-vcm_in vin_cm 0 {{vcm}}
 vreset_level reset_level 0 {{vrst}}
-xsp vin_cm botp10 botp9 botp8 botp7 botp6 botp5 top_mp top_lp track rst_top reset_level vdd 0 sampler
-xsn vin_cm botn10 botn9 botn8 botn7 botn6 botn5 top_mn top_ln track rst_top reset_level vdd 0 sampler
+xrp top_mp top_lp rst_top reset_level vdd 0 top_reset
+xrn top_mn top_ln rst_top reset_level vdd 0 top_reset
 xdac top_mp top_lp top_mn top_ln {bottoms} 0 cdac
 xload top_mp top_mn vdd idle_p idle_n idle_dip idle_din vdd 0 comparator
 cw_mp top_mp 0 10f $ frontend wire, top_mp to comparator

@@ -2,7 +2,7 @@
 .subckt frontend vinp vinn top_mp top_lp top_mn top_ln track rst_top bitp9 bitp8 bitp7 bitp6 bitp5 bitp4 bitp3 bitp2 bitp1 bitp0 bitn9 bitn8 bitn7 bitn6 bitn5 bitn4 bitn3 bitn2 bitn1 bitn0 vref vrstp vrstn vdd vss
 
 * p side sampler, drive enable and drivers
-xsp vinp botp10 botp9 botp8 botp7 botp6 botp5 top_mp top_lp track rst_top vrstp vdd vss sampler
+xsp vinp botp10 botp9 botp8 botp7 botp6 botp5 track vdd vss sampler
 xep track enable_p disable_p vdd vss drive_enable
 xdp9 bitp9 enable_p disable_p botp9 vref vdd vss driver
 xdp8 bitp8 enable_p disable_p botp8 vref vdd vss driver
@@ -17,7 +17,7 @@ xdp0 bitp0 enable_p botp0 vref vdd vss driver_lsb
 xdps vss enable_p disable_p botp10 vref vdd vss driver
 
 * n side sampler, drive enable and drivers
-xsn vinn botn10 botn9 botn8 botn7 botn6 botn5 top_mn top_ln track rst_top vrstn vdd vss sampler
+xsn vinn botn10 botn9 botn8 botn7 botn6 botn5 track vdd vss sampler
 xen track enable_n disable_n vdd vss drive_enable
 xdn9 bitn9 enable_n disable_n botn9 vref vdd vss driver
 xdn8 bitn8 enable_n disable_n botn8 vref vdd vss driver
@@ -31,38 +31,13 @@ xdn1 bitn1 enable_n botn1 vref vdd vss driver_lsb
 xdn0 bitn0 enable_n botn0 vref vdd vss driver_lsb
 xdns vss enable_n disable_n botn10 vref vdd vss driver
 
-* dac
-xdac top_mp top_lp top_mn top_ln botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vss cdac
+* dac with its top-plate resets
+xarray top_mp top_lp top_mn top_ln botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 rst_top vrstp vrstn vdd vss dac_array
 
 * estimated wire loads
-cw_mp top_mp vss 10f $ top_mp to comparator, 60 um of metal2 at 0.15 fF/um
-cw_bp0 botp0 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bp1 botp1 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bp2 botp2 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bp3 botp3 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bp4 botp4 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bp5 botp5 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bp6 botp6 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bp7 botp7 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bp8 botp8 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bp9 botp9 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bp10 botp10 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_mn top_mn vss 10f $ top_mn to comparator, 60 um of metal2 at 0.15 fF/um
-cw_bn0 botn0 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bn1 botn1 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bn2 botn2 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bn3 botn3 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bn4 botn4 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bn5 botn5 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bn6 botn6 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bn7 botn7 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bn8 botn8 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bn9 botn9 vss 3f $ driver to bottom-plate bus, 20 um of metal2
-cw_bn10 botn10 vss 3f $ driver to bottom-plate bus, 20 um of metal2
 cw_enp enable_p vss 5f $ enable to eleven drivers, 30 um
 cw_disp disable_p vss 4f $ disable to six drivers, 25 um
 cw_enn enable_n vss 5f $ enable to eleven drivers, 30 um
 cw_disn disable_n vss 4f $ disable to six drivers, 25 um
 cw_track track vss 20f $ track to both samplers and both drive enables, 130 um
-cw_rst rst_top vss 10f $ rst_top to both samplers, 60 um
 .ends frontend

@@ -51,6 +51,9 @@ xfe vinp vinn top_mp top_lp top_mn top_ln track rst_top
 xcmp top_mp top_mn clkb outp outn di_p di_n vdd vss comparator
 xtrim di_p di_n trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 search vdd vss trim_array
 
+* supply decoupling
+xdecap vdd vss decap
+
 * estimated wire loads
 cw_clkb clkb vss 4f $ or gate to comparator tail, 25 um
 cw_dip di_p vss 2f $ comparator to trim array, 10 um

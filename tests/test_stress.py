@@ -3,12 +3,11 @@ import pathlib
 import numpy as np
 import pytest
 
-from measure.stress import NetlistError, sampler_nodes, stress_figures, subcircuit
+from measure.stress import NetlistError, cell_nodes, frontend_sides, stress_figures, subcircuit
 from measure.waves import WaveError, Waves
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SAMPLER = ROOT / "spice" / "sampler.spice"
-FRONTEND = ROOT / "spice" / "frontend.spice"
+SPICE = ROOT / "spice"
 DECK = ROOT / "benches" / "settle.spice"
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
@@ -16,11 +15,11 @@ STOP = 550e-9
 
 
 def sides():
-    return {side: sampler_nodes(SAMPLER, FRONTEND, DECK, "xfe", side) for side in ("xsp", "xsn")}
+    return {side: cell_nodes(DECK, levels) for side, levels in frontend_sides(SPICE).items()}
 
 
 def quiet_waves(sides):
-    """Every sampler net at 0 V, vdd at VDD, track high from 50 to 425 ns."""
+    """Every sampler and top-reset net at 0 V, vdd at VDD, track high from 50 to 425 ns."""
     time = np.linspace(0, 600e-9, 6001)
     columns = {"time": time}
     for names, _ in sides.values():
@@ -34,9 +33,17 @@ def quiet_waves(sides):
 def test_bench_names_follow_the_frontend_ports():
     names, devices = sides()["xsn"]
     assert names["vin"] == "vinn"
-    assert names["top_l"] == "top_ln"
     assert names["bottom5"] == "xfe.botn10"
     assert names["boot_gate"] == "xfe.xsn.boot_gate"
+    assert names["vss"] == "0"
+    assert any(device == "xmbottom" for device, *_ in devices)
+
+
+def test_bench_names_follow_the_dac_array_ports():
+    names, devices = sides()["xrn"]
+    assert names["top_l"] == "top_ln"
+    assert names["vrst"] == "vrst"
+    assert names["gate_m"] == "xfe.xarray.xrn.gate_m"
     assert names["vss"] == "0"
     assert any(device == "xmrl" for device, *_ in devices)
 
@@ -48,7 +55,7 @@ def test_quiet_run_sees_the_supply_alone():
     assert figures["stress_margin_v"] == pytest.approx(0.1)
 
 
-@pytest.mark.parametrize("side, other", [("xsp", "xsn"), ("xsn", "xsp")])
+@pytest.mark.parametrize("side, other", [("xrp", "xrn"), ("xrn", "xrp")])
 def test_worst_side_wins_in_either_order(side, other):
     found = sides()
     waves = quiet_waves(found)
@@ -63,7 +70,7 @@ def test_worst_side_wins_in_either_order(side, other):
 def test_negative_voltage_counts_by_magnitude():
     found = sides()
     waves = quiet_waves(found)
-    waves.columns["xfe.xsp.gate_m"][:] = -0.4
+    waves.columns["xfe.xarray.xrp.gate_m"][:] = -0.4
     waves.columns["top_mp"][:] = 1.0
     figures, _ = stress_figures(waves, found, VDD, STOP)
     assert figures["stress_steady_v"] == pytest.approx(1.4)
@@ -91,14 +98,14 @@ def test_after_the_window_is_ignored():
 def test_missing_column_fails():
     found = sides()
     waves = quiet_waves(found)
-    del waves.columns["xfe.xsn.kick"]
+    del waves.columns["xfe.xarray.xrn.kick"]
     with pytest.raises(WaveError):
         stress_figures(waves, found, VDD, STOP)
 
 
 def test_missing_instance_fails():
     with pytest.raises(NetlistError):
-        sampler_nodes(SAMPLER, FRONTEND, DECK, "xfe", "xsq")
+        cell_nodes(DECK, [(SPICE / "frontend.spice", "frontend", "xfe"), (SPICE / "sampler.spice", "sampler", "xsq")])
 
 
 def test_missing_subcircuit_fails():

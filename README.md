@@ -18,7 +18,7 @@ kawa-sar is a 10-bit, 500 kS/s differential SAR ADC hard macro for a microcontro
             [drive_enable]
 ```
 
-The samplers, the two drive enables, the 22 drivers and the DAC with their wiring form one level, frontend, which the core and the settle, trim, shift, probe and noise benches include. A Python model of the converter (model/) takes its capacitances, comparator offset, trim levels and noise from block runs at each corner and mismatch sample and gives SNDR, DNL and INL. The logic has a self-checking cocotb bench around that model, an Icarus reset test, and a routed block from the kit's OpenROAD flow, whose power is part of the power row. The datasheet is doc/datasheet.md.
+The DAC with both top-plate resets and their wiring is one level, dac_array. The samplers, the two drive enables and the 22 drivers around it form the next level, frontend, which the core and the settle and noise benches include. The trim, shift and probe benches simulate the calibration view instead: dac_array with each bottom plate held by its driver's output pair in the state that the logic leaves it, because the drivers and the bootstrap circuits stand still while the comparator calibrates and were most of the CPU time of those benches. The view_check bench runs the frontend and the view side by side and holds their trip points within 0.1 mV. The macro carries about 10 pF of its own supply decoupling (decap), which every bench places beside the 1 Ohm of the supply pin. A Python model of the converter (model/) takes its capacitances, comparator offset, trim levels and noise from block runs at each corner and mismatch sample and gives SNDR, DNL and INL. The logic has a self-checking cocotb bench around that model, an Icarus reset test, and a routed block from the kit's OpenROAD flow, whose power is part of the power row. The datasheet is doc/datasheet.md.
 
 ## Results
 
@@ -108,10 +108,10 @@ CI runs `bash .ci/run`, which installs what it uses, builds from source, runs th
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: sampler, cdac, drive_enable, driver, driver_lsb, comparator, trim_array; frontend joins the samplers, drivers and DAC, and kawa_sar_core joins frontend with the comparator, trim array, kit cells and estimated wire loads; sar_logic wraps the Verilated logic for d_cosim |
+| spice/ | one subcircuit a file: sampler, top_reset, cdac, drive_enable, driver, driver_lsb, comparator, trim_array, decap; dac_array joins the DAC and both top-plate resets, frontend joins dac_array with the samplers and drivers, calibration_view holds dac_array's bottom plates with the drivers' output devices, and kawa_sar_core joins frontend with the comparator, trim array, decap, kit cells and estimated wire loads; sar_logic wraps the Verilated logic for d_cosim |
 | rtl/ | sar_logic.sv and its co-simulation wrapper |
 | layout/ | the gdstk script that draws the DAC, and the script that makes its picture |
-| benches/ | ngspice decks: convert, restart, settle, trim, shift, probe, noise and cdac_bridge |
+| benches/ | ngspice decks: convert, restart, settle, trim, shift, probe, view_check, noise and cdac_bridge |
 | model/ | the Python model: charge equations of both DACs, successive approximation with kT/C, comparator offset, trim and noise, DNL and INL, SNDR, the block runs that give its parameters, the model bench, the agreement in convert's post script and the long runs |
 | flow/ | the OpenROAD flow of the logic (configuration, SDC, tracks, global-route settings and its script), the flow bench that counts route violations and times the routed logic at the slow and fast corners, and the gate-level testbench and script that give the logic's power at typical |
 | verify/ | the cocotb bench of the logic around the Python model, the Icarus reset test, and their runners |
