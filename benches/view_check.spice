@@ -118,7 +118,7 @@ let running = 0
 let state = 0
 let settling = 0
 let step = 0
-let steps = 12
+let steps = 11
 let decisions = 0
 let vd = vector(2)
 let low = vector(2)
@@ -145,12 +145,13 @@ alter @n.xcmp_v.xinn.nsg13_lv_pmos[delvto] = delvto_drawn + 0.03
 
 * state 0 holds every bottom plate at ground, as in the trim search. state 1 is the offset probe
 * after code 1023, every p plate at vref and every n plate at ground, after two cycles for the
-* drivers to settle. both circuits are bisected together, over +-20.48 mV in 12 steps and then
-* over +-1.28 mV about the first trip point in 8 steps, to 0.01 mV.
-let low[0] = -20.48m
-let low[1] = -20.48m
-let high[0] = 20.48m
-let high[1] = 20.48m
+* drivers to settle. both circuits are bisected together, over +-10.24 mV in 11 steps and then
+* over +-0.16 mV about the first trip point in 5 steps, to 0.01 mV. the trip point at code 47
+* lies within 7 mV of zero at the five corners, and the probe state's within 0.05 mV of the first.
+let low[0] = -10.24m
+let low[1] = -10.24m
+let high[0] = 10.24m
+let high[1] = 10.24m
 while state < 2
   if settling = 0
     let vd[0] = (low[0] + high[0]) / 2
@@ -201,15 +202,15 @@ while state < 2
           quit 1
         end
         let trips[2 * state + side] = (low[side] + high[side]) / 2
-        let low[side] = trips[2 * state + side] - 1.28m
-        let high[side] = trips[2 * state + side] + 1.28m
+        let low[side] = trips[2 * state + side] - 0.16m
+        let high[side] = trips[2 * state + side] + 0.16m
         let moved_low[side] = 0
         let moved_high[side] = 0
         let side = side + 1
       end
       let state = state + 1
       let step = 0
-      let steps = 8
+      let steps = 5
       let settling = 2
       alter vbits_p dc = supply
       alter vgates_p dc = 0
