@@ -124,8 +124,9 @@ Over the corners the analog power is 7.2 uW (slow_hot) to 11.7 uW (fast_hot). Th
 | Logic, standard cells (602 cells, 74 registers) | 0.0084 mm² | OpenROAD flow, cell area |
 | Logic block as the stock flow places it, 38% utilisation with its power ring | 0.0345 mm² (185.9 um square) | OpenROAD flow |
 | Samplers, drivers, comparator, trim array and kit cells | about 0.003 mm² | estimate, not drawn |
+| Supply decoupling (decap), thin-oxide NMOS gate of 800 um² | about 0.001 mm² with its wiring | estimate, not drawn |
 
-With the logic placed at about 70% utilisation beside the analog blocks, the macro is an estimated 0.032 mm², over the 0.03 mm² aimed at in the plan. The DAC is 0.004 mm² over its own share because of its shielding mesh and bus channels. The blocks other than the DAC are not drawn, so their area is an estimate.
+With the logic placed at about 70% utilisation beside the analog blocks, the macro is an estimated 0.033 mm², over the 0.03 mm² aimed at in the plan. The DAC is 0.004 mm² over its own share because of its shielding mesh and bus channels. The blocks other than the DAC are not drawn, so their area is an estimate.
 
 ![Drawn DAC](cdac_layout.png)
 
