@@ -4,9 +4,10 @@ shift bench: trim search with one input device's threshold raised 30 mV, then tr
 .param period=40n evaluate=15n
 .csparam supply={vdd} clock_period={period}
 
-* reltol 1e-4 (the kit's default) with a 0.1 ns step limit, as in the trim bench. without the
-* limit a step could leap into the latch's regeneration and stall there ('timestep too small'), in
-* 3 of 8 samples at slow_hot. reltol 1e-5 with no limit took as much CPU and stalled in 2 of 35.
+* reltol 1e-4 (the kit's default) with a 0.08 ns step limit, as in the trim bench. without a limit
+* a step could leap into the latch's regeneration and stall there ('timestep too small'), in 3 of 8
+* samples at slow_hot. on the calibration view a 0.1 ns limit still stalled 1 of 8 samples at
+* fast_cold, where the latch regenerates fastest.
 .option noinit
 
 * the output latch starts in a set state, since an operating point with both nand inputs high
@@ -180,7 +181,7 @@ while finished = 0
     destroy all
     let read_at = first_read
     stop when time > $&read_at
-    tran 0.1n 1m 0 0.1n
+    tran 0.08n 1m 0 0.08n
     let running = 1
   end
 

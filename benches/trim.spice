@@ -121,14 +121,17 @@ let probe_f = 0
 let zero_guess = 0
 let step_mv = 0
 let predicted = 0
+let known_low = -1
+let known_high = 1
 
-* the 0.1 ns step limit keeps the step below the latch's regeneration time constant. with 0.5 ns a
+* the 0.08 ns step limit keeps the step below the latch's regeneration time constant. with 0.5 ns a
 * step could leap over the nearly linear integration ramp into the regeneration, and the run
-* stopped with 'trouble with node vdd' at both fast_hot_low and slow_cold_bcs
+* stopped with 'trouble with node vdd' at both fast_hot_low and slow_cold_bcs. 0.1 ns still
+* stalled two samples at fast_cold, where the latch regenerates fastest.
 alter vse dc = supply
 alter vt5 dc = supply
 stop when time = $&stop_at
-tran 0.1n 2.44u 0 0.1n
+tran 0.08n 2.44u 0 0.08n
 
 while cycle < cycles_max
   let last = length(v(outp)) - 1
@@ -189,6 +192,17 @@ while cycle < cycles_max
         let vd = (low + high) / 2
       end
     else
+      * every decision at an end code or at code 32 narrows the bracket that the trip point is known
+      * to lie in, which a prediction outside it gives way to
+      if phase >= 2
+        if decision > half and vd < known_high
+          let known_high = vd
+        end
+        if decision < half and vd > known_low
+          let known_low = vd
+        end
+      end
+
       * bisection, phases 1, 3, 5 and 7, with the window moved on when every decision went one way
       if phase % 2 = 1
         if decision > half
@@ -236,6 +250,8 @@ while cycle < cycles_max
             let latch_found = trip_found - zero_found
             let phase = 2
             let code = 63
+            let known_low = -1
+            let known_high = 1
             let vd = trip_found - (63 - found) * 2.2m
           end
           if phase = 3
@@ -244,6 +260,8 @@ while cycle < cycles_max
             let latch_slope = (trip_top - zero_top - latch_found) / (63 - found)
             let phase = 4
             let code = 0
+            let known_low = -1
+            let known_high = 1
             let gain_guess = gain_found + (gain_found - gain_top) * found / (63 - found)
             let vd = trip_found + found * step_mv
           end
@@ -251,6 +269,8 @@ while cycle < cycles_max
             let trip_bottom = trip
             let phase = 6
             let code = 32
+            let known_low = -1
+            let known_high = 1
             let search_on = 1
             let gain_guess = gain_found
             let vd = trip_found + (found - 31.5) * step_mv
@@ -289,6 +309,26 @@ while cycle < cycles_max
           let high = predicted + resolution * 2 ^ (steps - 1)
           let moved_low = 0
           let moved_high = 0
+
+          * at slow_cold the two probes at code 63 can disagree with the decisions they gave, and the
+          * window then lies outside the bracket, so the bracket itself is bisected
+          if predicted <= known_low or predicted >= known_high
+            let low = known_low
+            let high = known_high
+            if known_low > -1
+              let moved_low = 1
+            end
+            if known_high < 1
+              let moved_high = 1
+            end
+            let steps = 0
+            let width = high - low
+            while width > resolution
+              let width = width / 2
+              let steps = steps + 1
+            end
+            let steps_left = steps
+          end
           let shifts = 0
           let vd = (low + high) / 2
         end
@@ -319,7 +359,7 @@ while cycle < cycles_max
     delete all
     let stop_at = 24n
     stop when time = $&stop_at
-    tran 0.1n 2.44u 0 0.1n
+    tran 0.08n 2.44u 0 0.08n
   else
     let stop_at = stop_at + period
     stop when time = $&stop_at

@@ -141,10 +141,10 @@ Findings
      - Read the shift from the run, check every output in reset, correct the comment, state the definition.
      - not built yet
    * - R18
-     - The benches fed VDD through 1 Ohm with no decoupling on the macro, which a user of the macro would expect to find there. The shift run at slow_cold_bcs, mismatch sample 7, stopped with 'timestep too small' in the latch's regeneration, and the same run went through with 10 pF of decoupling beside the 1 Ohm.
+     - The benches fed VDD through 1 Ohm with no decoupling on the macro, which a user of the macro would expect to find there. The shift run at slow_cold_bcs, mismatch sample 7, stopped with 'timestep too small' in the latch's regeneration. The review ran the same sample through with 10 pF of decoupling beside the 1 Ohm, and with an ideal supply.
      - breaks a crossing row; misstates the supply
      - The macro carries its own decoupling, the cell decap (an NMOS gate capacitor of about 10 pF, 800 um2), on VDD in kawa_sar_core. Every bench that has a supply puts it beside the 1 Ohm of the pin. The pin resistance stays at 1 Ohm.
-     - shift at slow_cold_bcs ran all 8 mismatch samples through on the calibration view with the decap, sample 7 with a residual of 0.75 mV and a drift residual of 0.85 mV (signoff sim, 2026-12-22). The calibration view and the decap came in together, and the run did not separate their effects.
+     - shift at slow_cold_bcs ran all 8 mismatch samples through on the calibration view with the decap, sample 7 with a residual of 0.75 mV and a drift residual of 0.85 mV (signoff sim, 2026-12-22). The calibration view and the decap came in together, and the run did not separate their effects. On the view the same stall then appeared at fast_cold in trim and shift with or without the decap, so it is not a supply effect: trim and shift now run with a step limit of 0.08 ns in place of 0.1 ns (see the note on the trim testbench's timestep stalls).
 
 Crossing corners
 ----------------
