@@ -50,13 +50,15 @@ vt2 t2_in 0 0
 vt1 t1_in 0 0
 vt0 t0_in 0 0
 vse search_in 0 {vdd}
-xbt5 trim5 t5_in vdd 0 sg13g2_buf_1
-xbt4 trim4 t4_in vdd 0 sg13g2_buf_1
-xbt3 trim3 t3_in vdd 0 sg13g2_buf_1
-xbt2 trim2 t2_in vdd 0 sg13g2_buf_1
-xbt1 trim1 t1_in vdd 0 sg13g2_buf_1
-xbt0 trim0 t0_in vdd 0 sg13g2_buf_1
-xbse search search_in vdd 0 sg13g2_buf_1
+* the logic holds these bits through every decision, so each is a source behind 2 kOhm, about the
+* output resistance of a sg13g2_buf_1, as in the trim bench
+rt5 t5_in trim5 2k
+rt4 t4_in trim4 2k
+rt3 t3_in trim3 2k
+rt2 t2_in trim2 2k
+rt1 t1_in trim1 2k
+rt0 t0_in trim0 2k
+rse search_in search 2k
 
 * comparator, trim and the logic's input buffers
 xcmp top_mp top_mn clkb outp outn di_p di_n vdd 0 comparator

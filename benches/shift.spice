@@ -41,11 +41,13 @@ xview top_mp top_lp top_mn top_ln vdd vdd vdd vdd vdd vref vrstp vrstn vdd 0 cal
 * comparator clock, one decision a period, evaluating while clk is low from 20 ns on
 vclk clk_in 0 pulse({vdd} 0 20n 0.5n 0.5n {evaluate} {period})
 xbclk clk clk_in vdd 0 sg13g2_buf_1
-ven en_in 0 0
-xben en_n en_in vdd 0 sg13g2_buf_1
+ven en_n 0 0 $ the logic's enable, held low through the run
 xclkb clkb clk en_n vdd 0 sg13g2_or2_1
 
-* trim code and search unit
+* trim code and search unit. the logic changes these bits only while the comparator resets and
+* holds them through every decision, so each is a source behind 2 kOhm, about the output resistance
+* of a sg13g2_buf_1; a buffer's four transistors would cost as much as the comparator's at every
+* time point
 vt5 t5_in 0 0
 vt4 t4_in 0 0
 vt3 t3_in 0 0
@@ -53,13 +55,13 @@ vt2 t2_in 0 0
 vt1 t1_in 0 0
 vt0 t0_in 0 0
 vse search_in 0 0
-xbt5 trim5 t5_in vdd 0 sg13g2_buf_1
-xbt4 trim4 t4_in vdd 0 sg13g2_buf_1
-xbt3 trim3 t3_in vdd 0 sg13g2_buf_1
-xbt2 trim2 t2_in vdd 0 sg13g2_buf_1
-xbt1 trim1 t1_in vdd 0 sg13g2_buf_1
-xbt0 trim0 t0_in vdd 0 sg13g2_buf_1
-xbse search search_in vdd 0 sg13g2_buf_1
+rt5 t5_in trim5 2k
+rt4 t4_in trim4 2k
+rt3 t3_in trim3 2k
+rt2 t2_in trim2 2k
+rt1 t1_in trim1 2k
+rt0 t0_in trim0 2k
+rse search_in search 2k
 
 * comparator, trim and the logic's input buffers
 xcmp top_mp top_mn clkb outp outn di_p di_n vdd 0 comparator

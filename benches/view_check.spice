@@ -64,9 +64,12 @@ xview top_mp_v top_lp_v top_mn_v top_ln_v vdd_v gates_p gates_p gates_n gates_n 
 
 * comparator clock, one decision a period, evaluating while clk is low from 20 ns on
 vclk clk_in 0 pulse({vdd} 0 20n 0.5n 0.5n {evaluate} {period})
-ven en_in 0 0
+ven_f en_n_f 0 0 $ the logic's enable, held low through the run
+ven_v en_n_v 0 0
 
-* trim code 47 with the search unit on, near the code that the 30 mV shift asks for
+* trim code 47 with the search unit on, near the code that the 30 mV shift asks for. as in the
+* trim, shift and probe benches, each bit is a source behind 2 kOhm, about the output resistance of a
+* sg13g2_buf_1, since the logic holds it through every decision
 vt5 t5_in 0 {vdd}
 vt4 t4_in 0 0
 vt3 t3_in 0 {vdd}
@@ -75,17 +78,16 @@ vt1 t1_in 0 {vdd}
 vt0 t0_in 0 {vdd}
 vse search_in 0 {vdd}
 
-* comparator, trim array, clock and trim buffers of the whole frontend
+* comparator, trim array, clock buffer and trim bits of the whole frontend
 xbclk_f clk_f clk_in vdd_f 0 sg13g2_buf_1
-xben_f en_n_f en_in vdd_f 0 sg13g2_buf_1
 xclkb_f clkb_f clk_f en_n_f vdd_f 0 sg13g2_or2_1
-xbt5_f trim5_f t5_in vdd_f 0 sg13g2_buf_1
-xbt4_f trim4_f t4_in vdd_f 0 sg13g2_buf_1
-xbt3_f trim3_f t3_in vdd_f 0 sg13g2_buf_1
-xbt2_f trim2_f t2_in vdd_f 0 sg13g2_buf_1
-xbt1_f trim1_f t1_in vdd_f 0 sg13g2_buf_1
-xbt0_f trim0_f t0_in vdd_f 0 sg13g2_buf_1
-xbse_f search_f search_in vdd_f 0 sg13g2_buf_1
+rt5_f t5_in trim5_f 2k
+rt4_f t4_in trim4_f 2k
+rt3_f t3_in trim3_f 2k
+rt2_f t2_in trim2_f 2k
+rt1_f t1_in trim1_f 2k
+rt0_f t0_in trim0_f 2k
+rse_f search_in search_f 2k
 xcmp_f top_mp_f top_mn_f clkb_f outp_f outn_f di_p_f di_n_f vdd_f 0 comparator
 xtrim_f di_p_f di_n_f trim5_f trim4_f trim3_f trim2_f trim1_f trim0_f search_f vdd_f 0 trim_array
 xbop_f cmp_f outp_f vdd_f 0 sg13g2_buf_1
@@ -93,15 +95,14 @@ xbon_f cmpn_f outn_f vdd_f 0 sg13g2_buf_1
 
 * the same on the calibration view
 xbclk_v clk_v clk_in vdd_v 0 sg13g2_buf_1
-xben_v en_n_v en_in vdd_v 0 sg13g2_buf_1
 xclkb_v clkb_v clk_v en_n_v vdd_v 0 sg13g2_or2_1
-xbt5_v trim5_v t5_in vdd_v 0 sg13g2_buf_1
-xbt4_v trim4_v t4_in vdd_v 0 sg13g2_buf_1
-xbt3_v trim3_v t3_in vdd_v 0 sg13g2_buf_1
-xbt2_v trim2_v t2_in vdd_v 0 sg13g2_buf_1
-xbt1_v trim1_v t1_in vdd_v 0 sg13g2_buf_1
-xbt0_v trim0_v t0_in vdd_v 0 sg13g2_buf_1
-xbse_v search_v search_in vdd_v 0 sg13g2_buf_1
+rt5_v t5_in trim5_v 2k
+rt4_v t4_in trim4_v 2k
+rt3_v t3_in trim3_v 2k
+rt2_v t2_in trim2_v 2k
+rt1_v t1_in trim1_v 2k
+rt0_v t0_in trim0_v 2k
+rse_v search_in search_v 2k
 xcmp_v top_mp_v top_mn_v clkb_v outp_v outn_v di_p_v di_n_v vdd_v 0 comparator
 xtrim_v di_p_v di_n_v trim5_v trim4_v trim3_v trim2_v trim1_v trim0_v search_v vdd_v 0 trim_array
 xbop_v cmp_v outp_v vdd_v 0 sg13g2_buf_1
