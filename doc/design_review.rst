@@ -134,7 +134,7 @@ Findings
      - The whole sign-off took 297 to 433 minutes of CPU, so a 2-core machine needs over 2.5 hours against CI's 120 minutes. trim and shift held 72% of it, and in a trim run 71% of each time point was the static frontend (22 drivers and two bootstrap circuits) evaluated during calibration.
      - breaks CI on a smaller machine
      - trim, shift and probe simulate the calibration view: the extracted DAC with both top-plate resets (the level dac_array, which the frontend is built from) and each bottom plate held by its driver's output pair in the state that the logic leaves, with the driver logic, the drive enables and the samplers left out. This narrows R4. What the view leaves out is common-mode (the bootstrap capacitors, the drivers' gates and wells), which becomes offset only through asymmetry, so the view_check bench runs the whole frontend and the view side by side with the inn threshold raised 30 mV, at trim code 47 with the search unit on, once with every plate grounded and once after code 1023, and the project row view_trip holds the two trip points within 0.1 mV. convert, restart, settle and noise keep the whole frontend.
-     - view_check at typ: both trip points equal to the bisection's 0.01 mV in both states (signoff sim, 2026-12-22); at five corners in CI. The trim bench took 28 to 31 s of CPU a mismatch sample at typ against 82 to 90 s with the whole frontend, run side by side (signoff sim, 2026-12-22). The CPU table from CI is in the README.
+     - view_check at the five corners: the view's trip points equal the whole frontend's at the bisection's 0.01 mV in both states, with trip points from -5.47 mV (fast_hot) to +6.80 mV (slow_cold) (fresh-clone run of ecc3d1b confined to two cores, 2026-12-23). The trim bench took 28 to 31 s of CPU a mismatch sample at typ against 82 to 90 s with the whole frontend, run side by side (signoff sim, 2026-12-22). In the run of ecc3d1b trim and shift took 3,263 s of CPU against 11,564 s on the whole frontend in the run of 9a6017c, and the whole sign-off 191.1 minutes against the 180 of the plan, a miss listed in signoff/pending with the attempts made (the README's CPU table).
    * - R17
      - Smaller faults: convert's post script defaults its input shift to 30 mV, a second copy of the deck's value. The logic bench's reset check leaves out en_n, search, TRIM and DOUT while RST_N is held. A top-reset comment gives gate_m at -0.2 V where slow_cold shows +0.11 V (N) and -0.17 V (P). The datasheet does not say that DNL and INL are end-point figures.
      - cosmetic to hides an error
@@ -144,7 +144,7 @@ Findings
      - The benches fed VDD through 1 Ohm with no decoupling on the macro, which a user of the macro would expect to find there. The shift run at slow_cold_bcs, mismatch sample 7, stopped with 'timestep too small' in the latch's regeneration. The review ran the same sample through with 10 pF of decoupling beside the 1 Ohm, and with an ideal supply.
      - breaks a crossing row; misstates the supply
      - The macro carries its own decoupling, the cell decap (an NMOS gate capacitor of about 10 pF, 800 um2), on VDD in kawa_sar_core. Every bench that has a supply puts it beside the 1 Ohm of the pin. The pin resistance stays at 1 Ohm.
-     - shift at slow_cold_bcs ran all 8 mismatch samples through on the calibration view with the decap, sample 7 with a residual of 0.75 mV and a drift residual of 0.85 mV (signoff sim, 2026-12-22). The calibration view and the decap came in together, and the run did not separate their effects. On the view the same stall then appeared at fast_cold in trim and shift with or without the decap, so it is not a supply effect: trim and shift now run with a step limit of 0.08 ns in place of 0.1 ns (see the note on the trim testbench's timestep stalls).
+     - shift at slow_cold_bcs ran all 8 mismatch samples through on the calibration view with the decap, sample 7 with a residual of 0.75 mV and a drift residual of 0.85 mV (signoff sim, 2026-12-22). The calibration view and the decap came in together, and the run did not separate their effects. On the view the same stall then appeared at fast_cold in trim and shift with or without the decap, so it is not a supply effect: trim and shift now run with a step limit of 0.08 ns in place of 0.1 ns (see the note on the trim testbench's timestep stalls). In the fresh-clone run of ecc3d1b (two cores, 2026-12-23) every trim and shift run of both configurations went through with no stalled cycle, all 8 samples at slow_cold_bcs among them; since the mismatch draws follow the order of the devices, which the bench change of that commit moved, its sample 7 is no longer the draw that stalled.
 
 Crossing corners
 ----------------
@@ -182,7 +182,7 @@ The corners of the sign-off configuration move transistors and passives together
 
 Slow transistors hot with bcs passives were not made a corner. The trim reach is smaller cold than hot at ss, the settling is slowest with wcs capacitors (slow_hot), and the noise is largest with fast transistors hot, so that pairing bounds no row. At ff and 125 C with wcs capacitors the reach was 75.6 mV at 1.08 V against 87.0 mV at 1.32 V (trim, no mismatch, 1.26 um units), so the coarsest step is at 1.32 V.
 
-The table gives the worst figure over the 8 mismatch samples of trim and shift, from the crossings configuration's `signoff run` in a fresh clone of commit 0c36c79 (2026-12-22, extracted DAC, trim units of 1.28 um, the shift bench with the frontend and the tracking replayed). CI runs the whole configuration on every landing.
+The table gives the worst figure over the 8 mismatch samples of trim and shift, from the crossings configuration's `signoff run` in a fresh clone of commit ecc3d1b confined to two cores (2026-12-23, extracted DAC, trim units of 1.28 um, trim and shift on the calibration view with the tracking replayed, settle and noise on the whole frontend). CI runs the whole configuration on every landing.
 
 .. list-table::
    :header-rows: 1
@@ -205,14 +205,14 @@ The table gives the worst figure over the 8 mismatch samples of trim and shift, 
    * - fast_hot_low
      - trim
      - residual_mv
-     - 0.82 mV
+     - 0.925 mV
      - 2 mV
      - yes
      - 8 samples
    * - fast_hot_low
      - trim
      - range_mv
-     - 67.4 mV
+     - 67.6 mV
      - 45 mV (at least)
      - yes
      - 8 samples
@@ -226,14 +226,14 @@ The table gives the worst figure over the 8 mismatch samples of trim and shift, 
    * - fast_hot_low
      - shift
      - residual_mv
-     - 0.625 mV
+     - 1.25 mV
      - 2 mV
      - yes
      - 8 samples
    * - fast_hot_low
      - shift
      - residual_drift_mv
-     - 0.825 mV
+     - 1.25 mV
      - 2 mV
      - yes
      - 8 samples
@@ -247,14 +247,14 @@ The table gives the worst figure over the 8 mismatch samples of trim and shift, 
    * - slow_cold_bcs
      - trim
      - residual_mv
-     - 0.68 mV
+     - 0.625 mV
      - 2 mV
      - yes
      - 8 samples
    * - slow_cold_bcs
      - trim
      - range_mv
-     - 46.7 mV
+     - 46.6 mV
      - 45 mV (at least)
      - yes
      - 8 samples
@@ -268,28 +268,28 @@ The table gives the worst figure over the 8 mismatch samples of trim and shift, 
    * - slow_cold_bcs
      - shift
      - residual_mv
-     - 0.975 mV
+     - 0.85 mV
      - 2 mV
      - yes
      - 8 samples
    * - slow_cold_bcs
      - shift
      - residual_drift_mv
-     - 1.025 mV
+     - 1.05 mV
      - 2 mV
      - yes
      - 8 samples
    * - fast_hot_wcs
      - settle
      - error_lsb
-     - 0.0672 LSB
+     - 0.0673 LSB
      - 0.5 LSB
      - yes
      - nominal
    * - fast_hot_wcs
      - trim
      - residual_mv
-     - 1.27 mV
+     - 1.225 mV
      - 2 mV
      - yes
      - 8 samples
@@ -310,14 +310,14 @@ The table gives the worst figure over the 8 mismatch samples of trim and shift, 
    * - fast_hot_wcs
      - shift
      - residual_mv
-     - 1.225 mV
+     - 1.55 mV
      - 2 mV
      - yes
      - 8 samples
    * - fast_hot_wcs
      - shift
      - residual_drift_mv
-     - 1.325 mV
+     - 1.25 mV
      - 2 mV
      - yes
      - 8 samples

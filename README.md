@@ -22,7 +22,7 @@ The DAC with both top-plate resets and their wiring is one level, dac_array. The
 
 ## Results
 
-Every figure below is from one `signoff run` of each configuration in a fresh clone of commit 4ded8a6, run as CI runs it (`bash .ci/run` with an empty HOME, 2026-12-22, 8 cores): cdac SIGNOFF PASS, kawa_sar SIGNOFF PASS (25 of 25 rows, 3 of 3 planted faults caught), crossings SIGNOFF OPEN (16 of 18 rows, the open two listed). The whole-circuit benches and every bench that loads the DAC simulate its extracted netlist (Magic, capacitance only). The other blocks are transistor schematics with estimated wire loads, and noise is an estimate from .noise. Rows with samples give the worst of 8 fixed-seed mismatch samples at each corner, and model rows the mean plus or minus 3 sigma of 30 draws. The datasheet (doc/datasheet.md) gives the same figures by corner.
+Every figure below is from one `signoff run` of each configuration in a fresh clone of commit ecc3d1b, run as CI runs it and confined to two cores (`taskset -c 0,1 bash .ci/run` with an empty HOME and CI=true, 2026-12-23): cdac SIGNOFF PASS, kawa_sar SIGNOFF PASS (26 of 26 rows, 3 of 3 planted faults caught), crossings SIGNOFF PASS (18 of 18 rows). The whole-circuit benches and every bench that loads the DAC simulate its extracted netlist (Magic, capacitance only). The other blocks are transistor schematics with estimated wire loads, and noise is an estimate from .noise. Rows with samples give the worst of 8 fixed-seed mismatch samples at each corner, and model rows the mean plus or minus 3 sigma of 30 draws. The datasheet (doc/datasheet.md) gives the same figures by corner.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -31,20 +31,21 @@ Every figure below is from one `signoff run` of each configuration in a fresh cl
 | ready: cycles from reset release to READY | 64 | 53.8 | convert, five corners |
 | trim code found with one input threshold raised 30 mV, and at each DONE | above 32 | 44 (fast_hot) to 51 (slow_cold), the same at every DONE | convert, five corners |
 | agree: model against transistor codes on the same four inputs | 1 LSB | 1 LSB at slow_hot, fast_cold and fast_hot, 0 at typ and slow_cold | convert's post script, five corners |
-| power: analog blocks on transistors plus the routed logic from OpenSTA | 60 uW | 57.9 uW (8.07 analog, 49.8 logic) | convert, typ; routed logic |
+| power: analog blocks on transistors plus the routed logic from OpenSTA | 60 uW | 58.3 uW (8.50 analog, 49.8 logic) | convert, typ; routed logic |
 | settle: sampled error after a full-scale step | 0.5 LSB | 0.0009 LSB (slow_cold) to 0.070 LSB (fast_hot) | settle, five corners |
-| sampler_stress (own row): margin below VDD + 0.1 V in steady track and hold, both samplers | 0 V | 0.0998 V (slow_hot) | settle, five corners |
-| offset_mismatch: residual offset after calibration | 2 mV | 0.975 mV (fast_cold sample 1) | trim, five corners, 8 samples |
-| offset_raw: offset before trim (stated) | none | -6.3 to +3.5 mV | trim, five corners, 8 samples |
-| offset_stretch (stretch row) | 0.9 mV | missed in 3 of 40 samples, 0.975 mV worst | trim, five corners, 8 samples |
-| offset_shift: residual with one input threshold raised 30 mV | 2 mV | 1.25 mV (slow_hot sample 8) | shift, five corners, 8 samples |
-| offset_drift (own row): residual after the temperature, then the supply, moves and the trim is tracked | 2 mV | 1.35 mV (slow_hot sample 7) | shift, five corners, 8 samples |
+| sampler_stress (own row): margin below VDD + 0.1 V in steady track and hold, both samplers and both top-plate resets | 0 V | 0.0998 V (slow_hot) | settle, five corners |
+| offset_mismatch: residual offset after calibration | 2 mV | 1.025 mV (slow_hot sample 7) | trim, five corners, 8 samples |
+| offset_raw: offset before trim (stated) | none | -4.7 to +4.2 mV | trim, five corners, 8 samples |
+| offset_stretch (stretch row) | 0.9 mV | missed in 8 of 40 samples, 1.025 mV worst | trim, five corners, 8 samples |
+| offset_shift: residual with one input threshold raised 30 mV | 2 mV | 1.25 mV (fast_hot sample 8) | shift, five corners, 8 samples |
+| offset_drift (own row): residual after the temperature, then the supply, moves and the trim is tracked | 2 mV | 1.45 mV (typ sample 5) | shift, five corners, 8 samples |
 | probe_code_shift (own row): probe trip point with code 0 against code 1023 on the plates | 0.3 mV | 0.025 mV, the bisection's resolution | probe, five corners |
+| view_trip (own row): trip point of the calibration view against the whole frontend, inn threshold raised 30 mV, trim code 47, plates grounded and after code 1023 | 0.1 mV | 0 mV at the 0.01 mV resolution, with trip points from -5.47 mV (fast_hot) to +6.80 mV (slow_cold) | view_check, five corners |
 | trim_range: smaller reach of the end codes | 45 mV | 52.7 mV (slow_cold) to 78.7 mV (fast_hot) | trim, five corners |
 | noise: input-referred, an estimate from .noise | 500 uV | 103 uV (slow_cold) to 195 uV (fast_hot) | noise, five corners |
-| sndr: 19.9 kHz at -1 dBFS, 125 C | 55 dB | 59.6 dB (fast_hot), 3 sigma below the mean of 30 draws | model, typ, slow_hot and fast_hot at 125 C |
-| dnl | 0.8 LSB | 0.49 LSB (slow corners) | model, five corners, 30 draws |
-| inl (stretch row) | 1 LSB | 0.31 LSB (fast corners) | model, five corners, 30 draws |
+| sndr: 19.9 kHz at -1 dBFS, 125 C | 55 dB | 59.5 dB (fast_hot), 3 sigma below the mean of 30 draws | model, typ, slow_hot and fast_hot at 125 C |
+| dnl | 0.8 LSB | 0.44 LSB (fast_cold) | model, five corners, 30 draws |
+| inl (stretch row) | 1 LSB | 0.34 LSB (fast_cold) | model, five corners, 30 draws |
 | logic_bench: failed checks of the cocotb bench around the model | 0 | 0 of 96,407 | logic bench |
 | reset_test: output bits unknown after reset | 0 | 0 | Icarus reset test |
 | route, setup_slack, hold_slack: routed logic, slow and fast Liberty, 5% derate | 0, 0 ns, 0 ns | 0 violations, 8.59 ns setup (slow), 0.13 ns hold (fast) | flow bench |
@@ -53,34 +54,35 @@ Every figure below is from one `signoff run` of each configuration in a fresh cl
 | bridge_error (cdac configuration): LSB array against 31/32 of an MSB unit | 0.14 LSB | -0.086 LSB (fast_hot) to +0.032 LSB (slow corners) | cdac_bridge, five corners, extracted |
 | DAC layout | zero DRC errors, LVS match | met; 16,855 um2 | cdac configuration |
 | planted faults: bridge side with two digits swapped (dnl), top_l reset cascode gate on reset_gate (sampler_stress), tracking vote at four (logic_bench), bridge drawn at the unit size (bridge_error, cdac configuration) | caught | all four caught | kawa_sar and cdac configurations |
-| crossings: settle, residual, range, noise, shift and drift at three crossing corners | as above | 16 of 18 rows met; shift at slow_cold_bcs sample 7 stops with 'timestep too small' (open; the other 7 samples meet both rows) | crossings configuration, 8 samples |
+| crossings: settle, residual, range, noise, shift and drift at three crossing corners | as above | 18 of 18 rows met | crossings configuration, 8 samples |
 
-The crossing corners and their figures are in the design review (Crossing corners). The listed open items are in signoff/pending: the crossing shift run, the peak device voltages at the edges of track, and the CPU time, which is over budget.
+The crossing corners and their figures are in the design review (Crossing corners). The open items listed in signoff/pending are the peak device voltages at the edges of track and in the comparator, and the CPU time of convert, restart and the whole sign-off.
 
 ## CPU time
 
-CI prints the CPU time of every run after the sign-off (`python3 -m measure.cpu`): the analysis time from each deck's rusage, plus the model block runs of convert's post script, and for the command benches (model, logic, reset, flow) the CPU time of the command and its children, which each prints as cpu_s. The table below is that print from the fresh-clone run of commit 9a6017c (`bash .ci/run`, empty HOME, CI=true, 8 cores, 2026-12-22, 4387 s of wall time, nothing else running on the machine), whose figures for every row equal those of the run of 4ded8a6 above. The budget is 10 minutes for convert at one corner, 12 for restart, and 240 minutes for the whole sign-off of every configuration.
+CI prints the CPU time of every run after the sign-off (`python3 -m measure.cpu`): the analysis time from each deck's rusage, plus the model block runs of convert's post script, and for the command benches (model, logic, reset, flow) the CPU time of the command and its children, which each prints as cpu_s. The table below is that print from the fresh-clone run of commit ecc3d1b confined to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, CI=true, 2026-12-23), which took 6,314 s (105 minutes) of wall time with nothing else simulating on the machine. The budget of the plan (architecture, Budgets) is 180 minutes of CPU for the whole sign-off of every configuration, so that a two-core run ends within 110 minutes with its install, build and tests, 10 minutes for convert at one corner and 12 for restart.
 
 | Configuration | Bench | Runs | CPU s, all runs | CPU s, longest run |
 |---|---|---|---|---|
-| kawa_sar | convert | 5 | 4,208 | 908 |
-| kawa_sar | restart | 1 | 800 | 800 |
-| kawa_sar | settle | 5 | 140 | 37 |
-| kawa_sar | trim | 45 | 5,329 | 161 |
-| kawa_sar | shift | 40 | 6,235 | 211 |
-| kawa_sar | probe | 5 | 317 | 79 |
-| kawa_sar | noise | 5 | 45 | 11 |
-| kawa_sar | model | 240 | 794 | 5 |
-| kawa_sar | logic, reset, flow | 3 | 3 | 3 |
-| kawa_sar | faults: model under the bridge fault, settle under the cascode fault, logic under the vote fault | 156 | 705 | 36 |
-| crossings | settle | 3 | 99 | 41 |
-| crossings | trim | 24 | 3,487 | 226 |
-| crossings | shift | 24 | 3,756 | 184 (one run without a figure) |
-| crossings | noise | 3 | 32 | 11 |
-| cdac | cdac_bridge, with and without the planted fault | 10 | 4 | 0 |
-| all | | 569 | 25,954 (433 minutes) | |
+| kawa_sar | convert | 5 | 3,262 | 676 |
+| kawa_sar | restart | 1 | 914 | 914 |
+| kawa_sar | settle | 5 | 109 | 25 |
+| kawa_sar | trim | 45 | 1,549 | 51 |
+| kawa_sar | shift | 40 | 1,714 | 48 |
+| kawa_sar | probe | 5 | 126 | 31 |
+| kawa_sar | view_check | 5 | 572 | 143 |
+| kawa_sar | noise | 5 | 49 | 12 |
+| kawa_sar | model | 240 | 596 | 3 |
+| kawa_sar | logic, reset, flow | 3 | 4 | 3 |
+| kawa_sar | faults: model under the bridge fault, settle under the cascode fault, logic under the vote fault | 156 | 477 | 27 |
+| crossings | settle | 3 | 86 | 34 |
+| crossings | trim | 24 | 776 | 51 |
+| crossings | shift | 24 | 1,197 | 58 |
+| crossings | noise | 3 | 31 | 13 |
+| cdac | cdac_bridge, with and without the planted fault | 10 | 2 | 0 |
+| all | | 574 | 11,464 (191.1 minutes) | |
 
-The same decks took 17,818 s in the run of fcc65ee and 22,647 s in the run of 4ded8a6, during part of which the machine carried other simulations, so the CPU time of these runs varies by nearly half from one sign-off to the next, for a cause not established here. The model adds 13 minutes and its planted fault 9. The whole sign-off misses its 240 minutes by 193 in this run, and convert (908 s) and restart (800 s) miss their 600 and 720 s. The trim and shift benches hold most of it, because the frontend adds 366 transistors to every decision that they simulate at a step of at most 0.1 ns, which the timestep stalls of their notes require. A 2-core machine would need over three hours of wall time, over CI's 120-minute limit. The misses are listed in signoff/pending.
+The whole sign-off misses its 180 minutes by 11.1 (6%) in this run, convert (676 s at slow_hot) misses its 600 s by 76 s and restart (914 s) its 720 s by 194 s; the two-core run ended 5 minutes inside its 110. In the run of 9a6017c (8 cores), before the calibration view, the same sign-off took 25,954 s, with 11,564 s in trim and shift against 3,263 s here. The whole-circuit runs now hold 36% of the total. Their decks are the same as in the 8-core CI run of commit bffb81b (2026-12-22), where convert took 3,139 s with 651 s at its longest and restart 843 s, 4% and 8% less than here. The attempts to cut it, with their figures, are in the notes on the calibration benches' and convert's CPU time, and the misses are listed in signoff/pending.
 
 ## Running it
 
