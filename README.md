@@ -60,7 +60,7 @@ The crossing corners and their figures are in the design review (Crossing corner
 
 ## CPU time
 
-CI prints the CPU time of every run after the sign-off (`python3 -m measure.cpu`): the analysis time from each deck's rusage, plus the model block runs of convert's post script, and for the command benches (model, logic, reset, flow) the CPU time of the command and its children, which each prints as cpu_s. The table below is that print from the fresh-clone run of commit ecc3d1b confined to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, CI=true, 2026-12-23), which took 6,314 s (105 minutes) of wall time with nothing else simulating on the machine. The budget of the plan (architecture, Budgets) is 180 minutes of CPU for the whole sign-off of every configuration, so that a two-core run ends within 110 minutes with its install, build and tests, 10 minutes for convert at one corner and 12 for restart.
+CI prints the CPU time of every run after the sign-off (`python3 -m measure.cpu`): the analysis time from each deck's rusage, plus the model block runs of convert's post script, and for the command benches (model, logic, reset, flow) the CPU time of the command and its children, which each prints as cpu_s. The table below is that print from the fresh-clone run of commit ecc3d1b confined to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, CI=true, 2026-12-23), which took 6,314 s (105 minutes) of wall time with nothing else simulating on the machine. The budget of kawa-sar architecture (section Budgets) is 180 minutes of CPU for the whole sign-off of every configuration, so that a two-core run ends within 110 minutes with its install, build and tests, 10 minutes for convert at one corner and 12 for restart.
 
 | Configuration | Bench | Runs | CPU s, all runs | CPU s, longest run |
 |---|---|---|---|---|
