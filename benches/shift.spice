@@ -46,8 +46,8 @@ xclkb clkb clk en_n vdd 0 sg13g2_or2_1
 
 * trim code and search unit. the logic changes these bits only while the comparator resets and
 * holds them through every decision, so each is a source behind 2 kOhm, about the output resistance
-* of a sg13g2_buf_1; a buffer's four transistors would cost as much as the comparator's at every
-* time point
+* of a sg13g2_buf_1; a buffer's four transistors would be evaluated at every time point, which a
+* source is not
 vt5 t5_in 0 0
 vt4 t4_in 0 0
 vt3 t3_in 0 0
