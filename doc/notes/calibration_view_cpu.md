@@ -16,5 +16,5 @@ KLU pays only where the matrix is large, and the view leaves about 160 transisto
 
 Second round (2026-12-23). Nearly every time point of trim and shift is set by the 0.08 ns step limit (a shift run at typ accepted 17,395 points for about 1.4 us of transient), and 89% of a point's CPU is device evaluation, so the cost of a run is its number of decisions times the cost of evaluating its transistors.
 
-- Stand-ins for the logic's static outputs, kept. The trim bits, the search bit and en_n were each driven through a sg13g2_buf_1, 32 of the trim run's 189 transistors (157 without them), although the logic changes them only while the comparator resets. Each is now a source behind 2 kOhm, about a buf_1's output resistance, in trim, shift, probe and both halves of view_check. Run side by side (signoff sim of shift, four corner runs at once, 8 samples each), shift took 31.2 to 39.6 s a run at typ against 38.5 to 47.8 s, and 38.6 to 45.2 s at slow_cold against 46.6 to 55.0 s, about 16% less. The mismatch draws follow the order of the devices in the netlist, so each numbered sample is a new draw and the codes moved by a step or two; every row was met in both. The run of trim, shift and probe at the five corners and of trim and shift at the three crossings (signoff sim, 138 runs, 2026-12-23) met every row with no stalled cycle.
+- Stand-ins for the logic's static outputs, kept. The trim bits, the search bit and en_n were each driven through a sg13g2_buf_1, 32 of the trim run's 189 transistors (157 without them), although the logic changes them only while the comparator resets. Each is now a source behind 2 kOhm, about a buf_1's output resistance, in trim, shift, probe and both halves of view_check. Run side by side (signoff sim of shift, four corner runs at once, 8 samples each), shift took 31.2 to 39.6 s a run at typ against 38.5 to 47.8 s, and 38.6 to 45.2 s at slow_cold against 46.6 to 55.0 s: 14% less in all at typ and 17% at slow_cold. The mismatch draws follow the order of the devices in the netlist, so each numbered sample is a new draw and the codes moved by a step or two; every row was met in both. The run of trim, shift and probe at the five corners and of trim and shift at the three crossings (signoff sim, 138 runs, 2026-12-23) met every row with no stalled cycle.
 - The residual bisection's window placed from di_diff, as the end-code probes of the trim bench do, not kept. With a trace of di_diff added to a scratch copy of the shift bench (signoff sim, typ, slow_cold and fast_cold, 8 samples each, 2026-12-23), the trip point after the supply move, predicted from its first decision with the gain and the di_diff at the trip found at the corner, missed by up to 0.53 mV, and after the temperature move by up to 0.91 mV, since the latch's share of the trip point moves with temperature and supply. A window that holds such a miss is as wide as the ±1.6 mV window that the five steps bisect now, so it saves no decision; a second probe would measure the new gain and cost the decision that it saves.
