@@ -82,7 +82,7 @@ CI prints the CPU time of every run after the sign-off (`python3 -m measure.cpu`
 | cdac | cdac_bridge, with and without the planted fault | 10 | 2 | 0 |
 | all | | 574 | 11,464 (191.1 minutes) | |
 
-The whole sign-off misses its 180 minutes by 11.1 (6%) in this run, convert (676 s at slow_hot) misses its 600 s by 76 s and restart (914 s) its 720 s by 194 s; the two-core run ended 5 minutes inside its 110. In the run of 9a6017c (8 cores), before the calibration view, the same sign-off took 25,954 s, with 11,564 s in trim and shift against 3,263 s here. The whole-circuit runs now hold 36% of the total. Their decks are the same as in the 8-core CI run of commit bffb81b (2026-12-22), where convert took 3,139 s with 651 s at its longest and restart 843 s, 4% and 8% less than here. The attempts to cut it, with their figures, are in the notes on the calibration benches' and convert's CPU time, and the misses are listed in signoff/pending.
+The whole sign-off misses its 180 minutes by 11.1 (6%) in this run, convert (676 s at slow_hot) misses its 600 s by 76 s and restart (914 s) its 720 s by 194 s; the two-core run ended 5 minutes inside its 110. In the run of 9a6017c (8 cores), before the calibration view, the same sign-off took 25,954 s, with 11,564 s in trim and shift against 3,263 s here. The whole-circuit runs now hold 36% of the total. Their decks are the same as in the 8-core CI run of commit bffb81b (2026-12-22), where convert took 3,139 s with 651 s at its longest and restart 843 s, 4% and 8% less than here. The 8-core fresh-clone run of commit 05844eb (`bash .ci/run`, empty HOME, CI=true, 2026-12-23, 3,051 s of wall time), with the same decks, took 14,432 s (240.5 minutes), convert 923 s at its longest and restart 1,071 s: with eight runs at once each run takes about a quarter more CPU than with two. The attempts to cut it, with their figures, are in the notes on the calibration benches' and convert's CPU time, and the misses are listed in signoff/pending.
 
 ## Running it
 
