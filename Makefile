@@ -10,10 +10,12 @@ all: logic layout flow logic-power
 logic: $(BUILD)/sar_logic_cosim.so
 
 # vlnggen writes its object folder and library into the current folder
-$(BUILD)/sar_logic_cosim.so: rtl/sar_logic_cosim.v rtl/sar_logic.sv
+LOGIC_SOURCES := rtl/sar_logic_cosim.v rtl/sar_logic.sv rtl/openroad_clkgate.sv
+
+$(BUILD)/sar_logic_cosim.so: $(LOGIC_SOURCES)
 	rm -rf $(BUILD)/vlnggen
 	mkdir -p $(BUILD)/vlnggen
-	cd $(BUILD)/vlnggen && $(NGSPICE) vlnggen -- --x-initial-edge $(abspath rtl/sar_logic_cosim.v) $(abspath rtl/sar_logic.sv)
+	cd $(BUILD)/vlnggen && $(NGSPICE) vlnggen -- --x-initial-edge $(abspath $(LOGIC_SOURCES))
 	mv $(BUILD)/vlnggen/sar_logic_cosim.so $@
 
 layout: $(BUILD)/layout/cdac.gds
@@ -35,7 +37,7 @@ $(FLOW_RESULTS)/6_final.gds: rtl/sar_logic.sv flow/run.sh flow/config.mk flow/sa
 
 logic-power: $(BUILD)/flow/logic_power.txt
 
-$(BUILD)/flow/logic_power.txt: $(FLOW_RESULTS)/6_final.gds flow/power_bench.v flow/power.py flow/sta.py
+$(BUILD)/flow/logic_power.txt: $(FLOW_RESULTS)/6_final.gds flow/power_bench.v flow/power.py flow/sta.py flow/cells.py flow/liberty.py
 	python3 -m flow.power
 
 setup:

@@ -33,9 +33,12 @@ vrstn rstns 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 set xtrtol=7
 option reltol=1e-5
 * one input device's threshold raised 30 mV, the side that needs a trim code above mid-scale,
-* so the run shows the logic and the core's trim wiring removing an offset
+* so the run shows the logic and the core's trim wiring removing an offset. the post script reads
+* the shift from this run's log for the model
+let input_shift_v = 0.03
+print input_shift_v
 let delvto_drawn = @n.xcore.xcmp.xinn.nsg13_lv_pmos[delvto]
-alter @n.xcore.xcmp.xinn.nsg13_lv_pmos[delvto] = delvto_drawn + 0.03
+alter @n.xcore.xcmp.xinn.nsg13_lv_pmos[delvto] = delvto_drawn + input_shift_v
 run
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,5 @@
-"""Power of the routed logic at typical from a gate-level run of the convert bench's conversions."""
+"""Power of the routed logic at typical from a gate-level run of the convert bench's conversions, taken with
+the corrected Liberty copy, and the cross-check of that copy against the kit's cells on transistors."""
 
 import math
 import os
@@ -7,7 +8,10 @@ import re
 import subprocess
 import sys
 
-from .sta import RESULTS, WORK, FlowError, check_annotation, design_commands, required, run_sta
+from measure.cpu import process_seconds
+
+from .cells import cell_figures, corrected_typ_liberty
+from .sta import RESULTS, WORK, FlowError, check_annotation, design_commands, liberty, required, run_sta
 
 BENCH = pathlib.Path("flow/power_bench.v")
 SCOPE = "power_bench/core"
@@ -147,6 +151,21 @@ def simulate(folder):
     return outputs[-1]
 
 
+def report_power(folder, window, library, name):
+    commands = "\n".join([
+        design_commands("typ", library),
+        "report_parasitic_annotation -report_unannotated",
+        f"read_vcd -scope {SCOPE} {window.resolve()}",
+        "report_activity_annotation",
+        "report_power -digits 6",
+    ])
+    output = run_sta(commands, folder, name)
+    check_annotation(output)
+    check_activity(output)
+    report = output[output.index("Group "):output.index("sta script finished")].rstrip()
+    return report, 1e6 * total_power_w(report)
+
+
 def measure(folder):
     folder.mkdir(parents=True, exist_ok=True)
     starts = conversion_starts(simulate(folder))
@@ -154,32 +173,38 @@ def measure(folder):
     with open(required(folder / "power_bench.vcd")) as handle:
         window = window_vcd(handle, start, end)
     (folder / "window.vcd").write_text("\n".join(window) + "\n")
-    commands = "\n".join([
-        design_commands("typ"),
-        "report_parasitic_annotation -report_unannotated",
-        f"read_vcd -scope {SCOPE} {(folder / 'window.vcd').resolve()}",
-        "report_activity_annotation",
-        "report_power -digits 6",
-    ])
-    output = run_sta(commands, folder, "power")
-    check_annotation(output)
-    check_activity(output)
-    report = output[output.index("Group "):output.index("sta script finished")].rstrip()
-    power_uw = 1e6 * total_power_w(report)
-    heading = (f"routed logic at typical (sg13g2_stdcell_typ_1p20V_25C), extracted parasitics, "
+
+    # the kit's Liberty adds a pin's default internal power table to the conditional one that
+    # applies, so the figure is taken with a copy in which the default covers only what is left
+    corrected = corrected_typ_liberty(folder)
+    report, power_uw = report_power(folder, folder / "window.vcd", corrected.resolve(), "power")
+    _, kit_uw = report_power(folder, folder / "window.vcd", liberty("typ"), "power_kit")
+    heading = (f"routed logic at typical ({corrected.name}, made from the kit's "
+               f"{liberty('typ').name}), extracted parasitics, "
                f"activity from the gate-level run from {start / 1e6:g} us to {end / 1e6:g} us "
                f"(start of the first to the start of the last of {CONVERSIONS} conversions)")
-    return f"{heading}\n\n{report}\n\nlogic_power_uw = {power_uw:.6g}\n"
+    text = (f"{heading}\n\n{report}\n\nwith the kit's Liberty as it is: {kit_uw:.6g} uW\n\n"
+            f"logic_power_uw = {power_uw:.6g}\n")
+    return text, {"logic_power_uw": power_uw, "logic_power_kit_uw": kit_uw}
 
 
 def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else WORK / "power"
+    output = folder / OUTPUT.name if os.environ.get("SIGNOFF_DIR") else OUTPUT
     try:
-        text = measure(WORK / "power")
+        text, figures = measure(folder)
+        figures.update(cell_figures(folder / "cells"))
     except (FlowError, OSError) as error:
         print(f"flow.power: {error}", file=sys.stderr)
         return 1
-    OUTPUT.write_text(text)
-    print(text, end="")
+    output.write_text(text)
+    print(text)
+    for name, value in figures.items():
+        if name != "logic_power_uw":
+            print(f"{name} = {value:.6g}")
+        if name.endswith("_ratio"):
+            print(f"cell_power_ratio = {value:.6g}")
+    print(f"cpu_s = {process_seconds():.3g}")
     return 0
 
 

@@ -37,10 +37,10 @@ def liberty(corner):
     return required(pathlib.Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" / LIBERTY[corner])
 
 
-def design_commands(corner):
-    """Tcl that loads the routed netlist with its SPEF at one Liberty corner."""
+def design_commands(corner, library=None):
+    """Tcl that loads the routed netlist with its SPEF at one Liberty corner, or with a given Liberty."""
     return "\n".join([
-        f"read_liberty {liberty(corner)}",
+        f"read_liberty {library or liberty(corner)}",
         f"read_verilog {required(RESULTS / '6_final.v')}",
         f"link_design {DESIGN}",
         f"read_sdc {required(SDC)}",

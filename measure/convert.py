@@ -1,8 +1,11 @@
 """Figures of the whole-circuit runs, read from the waveform table that the deck writes."""
 
 import argparse
+import math
 import os
+import re
 import sys
+from pathlib import Path
 
 from .waves import WaveError, Waves, code_from_bits, corner_value, ideal_code, run_file
 
@@ -94,6 +97,7 @@ def convert_figures(waves, period, reference, expected, options=None):
     figures["analog_power_uw"] = 1e6 * waves.mean_power(supplies(), first_start, last_start)
     if options is not None and options.agree:
         figures.update(agreement(found, options))
+        figures["trim_code_diff"] = abs(figures["model_trim_code"] - figures["trim_code"])
     if options is not None and options.logic_power and os.environ.get("SIGNOFF_CORNER", "typ") == "typ":
         figures.update(total_power(figures["analog_power_uw"], options.logic_power))
     return figures
@@ -120,13 +124,31 @@ def agreement(found, options):
         codes, converter = model_codes(
             folder, [conversion.differential for conversion in found], options.reference,
             environment_value("SIGNOFF_VRST"), environment_value("SIGNOFF_VCM"),
-            environment_value("SIGNOFF_TEMP"), options.input_shift)
+            environment_value("SIGNOFF_TEMP"), run_input_shift(Path(folder) / "run.log"))
     except BlockRunError as error:
         raise WaveError(f"model: {error}") from None
     figures = {f"model_code_{number}": int(code) for number, code in enumerate(codes, start=1)}
     figures["model_trim_code"] = converter.comparator.tracked_code()
     figures["code_diff_lsb"] = max(abs(int(code) - conversion.code) for code, conversion in zip(codes, found))
     return figures
+
+
+def run_input_shift(log):
+    """The comparator's input threshold shift in V that the deck printed as input_shift_v."""
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise WaveError(f"cannot read the run's log {log}: {error.strerror}") from None
+    found = re.findall(r"^input_shift_v\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise WaveError(f"the run's log {log} gives input_shift_v {len(found)} times, once expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise WaveError(f"the run's log gives input_shift_v = {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise WaveError(f"the run's log gives input_shift_v = {value}")
+    return value
 
 
 def environment_value(variable):
@@ -146,8 +168,6 @@ def arguments(argv, program, counted):
     if counted:
         parser.add_argument("--agree", action="store_true",
                             help="run the model on the same inputs with block runs on the run's cells")
-        parser.add_argument("--input-shift", type=float, default=0.03,
-                            help="threshold shift of the comparator's inn device in the run, V")
         parser.add_argument("--logic-power", default=None,
                             help="the routed logic's power report, added at the typical corner")
     options = parser.parse_args(argv)

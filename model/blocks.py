@@ -135,8 +135,9 @@ alter rhn resistance = 1m
 save all
 op
 let sense_offset = v(sense)
-let side_current = abs(i(vhp))
-print sense_offset side_current
+let side_current_p = abs(i(vhp))
+let side_current_n = abs(i(vhn))
+print sense_offset side_current_p side_current_n
 
 * di capacitance at both end codes
 {trim_runs}
@@ -282,11 +283,12 @@ class BlockResults:
     def comparator(self):
         """Offset at every trim code from the integration-phase currents and di capacitances.
 
-        di rises at I/C on each side, so a capacitance difference acts as a current difference of
-        I dC / C. The P bank follows the code and the N bank its complement.
+        di rises at I/C on each side, so the two sides balance where I_p / C_p = I_n / C_n. Taken
+        about the means of both currents and both capacitances, a capacitance difference acts as a
+        current difference of I dC / C. The P bank follows the code and the N bank its complement.
         """
         sense = self.need("sense_offset")
-        current = self.need("side_current")
+        current = (self.need("side_current_p") + self.need("side_current_n")) / 2
         gain = self.need("gain_dc")
         if gain == 0:
             raise BlockRunError("the comparator shows no gain")

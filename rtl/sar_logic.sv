@@ -19,6 +19,7 @@ module sar_logic (
   localparam logic [3:0] LAST_PHASE  = 4'd15;
   localparam logic [3:0] PROBE_MOVE  = 4'd5;
   localparam logic [5:0] TOP_CODE    = 6'd63;
+  localparam logic [2:0] TRIM_BITS   = 3'd6;
 
   typedef enum logic [1:0] {
     HOLD,
@@ -42,6 +43,10 @@ module sar_logic (
   logic       moved;
   logic [5:0] code_moved;
   logic       up_next;
+  logic       tracking_enable;
+  logic       dout_enable;
+  logic       clk_tracking;
+  logic       clk_dout;
 
   // reset release synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
@@ -52,6 +57,15 @@ module sar_logic (
       rst_meta_n <= 1'b1;
       rst_sync_n <= rst_meta_n;
     end
+  end
+
+  // bit under trial, from the probe counter in the search and from the phase in conversion
+  always_comb begin
+    trial = 10'd0;
+    if (state == SEARCH)
+      trial[5:0] = 6'b100000 >> probes;
+    else if (state == CONVERT && count >= 4'd3 && count <= 4'd12)
+      trial = 10'b1000000000 >> (count - 4'd3);
   end
 
   // decision of the bit under trial
@@ -71,25 +85,58 @@ module sar_logic (
       up_next = 1'b0;
   end
 
+  // clock gates for registers that change at most a few times a conversion. the tracking
+  // registers take the edge that ends a trim bit in the search and the probe edge of cycle 14
+  assign tracking_enable = (state == SEARCH && count == {1'b0, VOTES}) || (state == CONVERT && count == 4'd14);
+  assign dout_enable     = state == CONVERT && count == 4'd12;
+
+  OPENROAD_CLKGATE tracking_gate (.CK(clk), .E(tracking_enable), .GCK(clk_tracking));
+  OPENROAD_CLKGATE dout_gate     (.CK(clk), .E(dout_enable), .GCK(clk_dout));
+
+  // the gated registers hold no enable of their own, so they need a gate that does gate
+  always_ff @(posedge clk_tracking or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      code   <= 6'd0;
+      up     <= 1'b0;
+      probes <= 3'd0;
+    end else begin
+      probes <= probes + 3'd1;
+      if (state == SEARCH) begin
+        if (probes == TRIM_BITS - 3'd1) begin
+          probes <= 3'd0;
+          code   <= trim_decided;
+          up     <= 1'b0;
+        end
+      end else if (probes == VOTES - 3'd1) begin
+        probes <= 3'd0;
+        up     <= up_next;
+        if (moved)
+          code <= code_moved;
+      end
+    end
+  end
+
+  always_ff @(posedge clk_dout or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      dout <= 10'd0;
+    else
+      dout <= code_decided;
+  end
+
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       state   <= HOLD;
       count   <= 4'd0;
       votes   <= 3'd0;
-      trial   <= 10'd0;
       track   <= 1'b0;
       rst_top <= 1'b1;
       en_n    <= 1'b1;
       bitp    <= 10'd0;
       bitn    <= 10'd0;
       trim    <= 6'd0;
-      code    <= 6'd0;
-      up      <= 1'b0;
-      probes  <= 3'd0;
       search  <= 1'b0;
       ready   <= 1'b0;
       done    <= 1'b0;
-      dout    <= 10'd0;
     end else begin
       done <= 1'b0;
 
@@ -101,7 +148,6 @@ module sar_logic (
           if (count == WAIT_CYCLES - 4'd1) begin
             state  <= SEARCH;
             count  <= 4'd0;
-            trial  <= 10'b0000100000;
             trim   <= 6'b100000;
             search <= 1'b1;
           end
@@ -119,13 +165,9 @@ module sar_logic (
               count <= 4'd0;
               en_n  <= 1'b1;
               trim  <= trim_decided;
-              trial <= trial >> 1;
               if (trial[0]) begin
                 state  <= CONVERT;
                 count  <= LAST_PHASE;
-                code   <= trim_decided;
-                up     <= 1'b0;
-                probes <= 3'd0;
                 votes  <= 3'd0;
                 search <= 1'b0;
                 ready  <= 1'b1;
@@ -148,19 +190,16 @@ module sar_logic (
               track   <= 1'b0;
               rst_top <= 1'b0;
               en_n    <= 1'b0;
-              trial   <= 10'b1000000000;
               bitp    <= 10'b1000000000;
               bitn    <= 10'b0111111111;
             end
             4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd10, 4'd11, 4'd12: begin
-              trial <= trial >> 1;
               bitp  <= code_decided;
               bitn  <= ~code_decided;
               if (count == 4'd12) begin
                 en_n    <= 1'b1;
                 rst_top <= 1'b1;
                 done    <= 1'b1;
-                dout    <= code_decided;
               end
             end
 
@@ -173,17 +212,12 @@ module sar_logic (
             4'd14: begin
               en_n   <= 1'b1;
               search <= 1'b0;
-              probes <= probes + 3'd1;
               votes  <= votes + {2'b00, agree};
               trim   <= code;
               if (probes == VOTES - 3'd1) begin
-                probes <= 3'd0;
-                votes  <= 3'd0;
-                up     <= up_next;
-                if (moved) begin
-                  code <= code_moved;
+                votes <= 3'd0;
+                if (moved)
                   trim <= code_moved;
-                end
               end
             end
 

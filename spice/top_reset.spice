@@ -43,8 +43,9 @@ xmmcascode gate_m vss reset_mid vdd sg13_lv_pmos w=1u l=0.13u
 xmmdown gate_m pulse low_rail vss sg13_lv_nmos w=1u l=0.13u
 xmmclamp vss gate_m low_rail vss sg13_lv_nmos w=0.3u l=0.13u
 * 123 fF against 256 fF moves low_rail by 0.3 vdd. gate_m follows to -0.38 V at
-* fast_hot and to -0.2 V at slow_cold, where leakage is small anyway, and stays
-* within vdd + 0.1 V of top_m (0.74 V at most)
+* fast_hot, while at slow_cold, where leakage is small anyway, it reaches only +0.11 V
+* on the N side and -0.17 V on the P side. it stays within vdd + 0.1 V of top_m
+* (0.74 V at most)
 xckick_rail low_rail kick cap_cmim w=9u l=9u
 xchold_rail low_rail vss cap_cmim w=13u l=13u
 .ends top_reset

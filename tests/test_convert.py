@@ -123,7 +123,6 @@ def test_agreement_takes_the_largest_difference(monkeypatch, tmp_path, given):
 
     class Options:
         reference = REFERENCE
-        input_shift = 0.03
 
     class Comparator:
         def tracked_code(self):
@@ -132,7 +131,14 @@ def test_agreement_takes_the_largest_difference(monkeypatch, tmp_path, given):
     class Converter:
         comparator = Comparator()
 
-    monkeypatch.setattr(model.agree, "model_codes", lambda *arguments: (np.array(given), Converter()))
+    shifts = []
+
+    def model_codes(*arguments):
+        shifts.append(arguments[-1])
+        return np.array(given), Converter()
+
+    monkeypatch.setattr(model.agree, "model_codes", model_codes)
+    (tmp_path / "run.log").write_text("Circuit: convert\ninput_shift_v = 2.500000e-02\nNo. of Data Rows : 9\n")
     for variable, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VRST", "0.3"), ("SIGNOFF_VCM", "0.45"),
                             ("SIGNOFF_TEMP", "27")):
         monkeypatch.setenv(variable, value)
@@ -140,6 +146,16 @@ def test_agreement_takes_the_largest_difference(monkeypatch, tmp_path, given):
     figures = agreement(found, Options())
     assert figures["code_diff_lsb"] == 2
     assert figures["model_trim_code"] == 44
+    assert shifts == [pytest.approx(0.025)]
+
+
+@pytest.mark.parametrize("log", ["", "input_shift_v = 0.03\ninput_shift_v = 0.03\n", "input_shift_v = none\n"])
+def test_the_input_shift_must_be_in_the_run_log_once(tmp_path, log):
+    from measure.convert import run_input_shift
+    path = tmp_path / "run.log"
+    path.write_text(log)
+    with pytest.raises(WaveError):
+        run_input_shift(path)
 
 
 def test_agreement_fails_outside_a_run(monkeypatch):

@@ -114,7 +114,7 @@ def block_values(sense=0.0, gain=-0.5):
     for row in range(4):
         for column in range(len(TOPS) + len(BOTTOMS)):
             values[f"c_{row}_{column}"] = matrix[row, column]
-    values.update({"sense_offset": sense, "side_current": 30e-6, "gain_dc": gain, "noise_v": 150e-6,
+    values.update({"sense_offset": sense, "side_current_p": 30e-6, "side_current_n": 30e-6, "gain_dc": gain, "noise_v": 150e-6,
                    "cdi_p_0": 90e-15, "cdi_p_63": 240e-15, "cdi_n_0": 240e-15, "cdi_n_63": 90e-15})
     return values
 
@@ -128,6 +128,16 @@ def test_block_results_give_the_dac_and_a_trim_that_nulls_offset():
     step = 2 * (150e-15 / 63) / 165e-15 * 30e-6 / 0.5e-3
     assert comparator.trim_offsets[1] - comparator.trim_offsets[0] == pytest.approx(step, rel=1e-6)
     assert abs(comparator.residual_offset) <= step / 2
+
+
+def test_trim_nulls_where_the_slopes_of_both_sides_balance():
+    # 40 and 25 uA balance at C_p / C_n = 1.6, which the banks below reach at code 40
+    values = block_values(sense=1000 * (40e-6 - 25e-6))
+    values.update({"side_current_p": 40e-6, "side_current_n": 25e-6,
+                   "cdi_p_0": 120e-15, "cdi_p_63": 183e-15, "cdi_n_0": 140e-15, "cdi_n_63": 77e-15})
+    offsets = BlockResults(values, REFERENCE, 0.3).comparator().trim_offsets
+    assert offsets[40] == pytest.approx(0, abs=1e-9)
+    assert offsets[39] * offsets[41] < 0
 
 
 def test_block_results_fail_on_a_missing_value():

@@ -41,7 +41,7 @@ def main():
         stale.unlink(missing_ok=True)
 
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "rtl" / "sar_logic.sv"], hdl_toplevel="sar_logic",
+    runner.build(sources=[ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "openroad_clkgate.sv"], hdl_toplevel="sar_logic",
                  build_dir=folder / "sim_build", always=True, timescale=("1ns", "1ps"),
                  log_file=folder / "build.log")
     runner.test(test_module="verify.logic_bench", hdl_toplevel="sar_logic", test_dir=folder,

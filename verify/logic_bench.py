@@ -165,6 +165,10 @@ class Bench:
         checks.equal("reset_bits_low", (snap["bitp"], snap["bitn"]), (0, 0), where)
         checks.equal("reset_track_low", snap["track"], 0, where)
         checks.equal("reset_done_low", snap["done"], 0, where)
+        checks.equal("reset_comparator_off", snap["en_n"], 1, where)
+        checks.equal("reset_search_unit_off", snap["search"], 0, where)
+        checks.equal("reset_trim_cleared", snap["trim"], 0, where)
+        checks.equal("reset_dout_cleared", snap["dout"], 0, where)
 
     async def reset(self, cycles=3):
         await Timer(30, unit="ns")

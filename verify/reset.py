@@ -51,7 +51,7 @@ def main():
 
     with open(folder / "reset_test.log", "w") as log:
         for command in (["iverilog", "-g2012", "-o", str(image), str(ROOT / "verify" / "reset_test.sv"),
-                         str(ROOT / "rtl" / "sar_logic.sv")],
+                         str(ROOT / "rtl" / "sar_logic.sv"), str(ROOT / "rtl" / "openroad_clkgate.sv")],
                         ["vvp", "-n", str(image), f"+results={results}"]):
             if subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode:
                 sys.exit(f"reset: {command[0]} failed (see {folder / 'reset_test.log'})")
