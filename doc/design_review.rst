@@ -104,12 +104,12 @@ Findings
      - OpenSTA adds a pin's unconditional internal-power table on top of the state-dependent table that applies for the kit flops (sg13g2_dfrbpq_1, typical Liberty). An idle register reports 62.6 fJ a cycle, the sum of two tables of about 31.5 fJ, where the flop's transistor netlist draws 19.3 fJ at 8 MHz. Without the unconditional table on the 115 pins that also have state tables the logic reads 31.0 uW instead of 49.8.
      - misstates the power row by 19 uW
      - The logic's power is to be taken with a Liberty copy, made at build time by a committed generator, in which each table without a condition gets the condition of the states that the other tables leave. Idle flops with D = Q = 0 and 1, a toggling flop and the clock gate, each simulated from the kit's transistor netlist at the Liberty's slew and load, are to read between 1 and 2 times that figure.
-     - not built yet: the power row still adds the 49.8 uW that OpenSTA reports with the kit's Liberty
+     - flow/liberty.py writes the copy (81 groups given a condition, 10 removed on the typical file), and the power bench takes the logic's power with it: 21.2 uW where the kit's Liberty gives 32.5 uW for the same gated logic. The same bench's cross-check gave ratios of 1.09 and 1.63 for the idle flop with D = Q = 0 and 1, 1.34 for the toggling flop, and 1.08 and 1.05 for the clock gate disabled and enabled, within the row cell_power_ratio's 1 to 2 (signoff sim power, commit 7b6b787, 2026-12-23).
    * - R11
      - The 74 registers take their clock every cycle, though DOUT, TRIM, the code and the tracking registers change at most once a conversion and the register trial repeats what the count holds.
      - loses margin (power 57.9 of 60 uW)
      - DOUT and the tracking registers (code, up and probes) are to be clock-gated through the platform's OPENROAD_CLKGATE module (sg13g2_lgcp_1), registers that repeat the count are to be dropped, and the logic is to stay within 15 uW at typical. TRIM, search, track, rst_top and the reset synchroniser keep their own edges.
-     - not built yet
+     - DOUT and code, up and probes sit behind two sg13g2_lgcp_1 cells, and trial is decoded from the count in conversion and from the probe counter in the search, so the logic has 64 registers in place of 74. The RTL's simulations use rtl/openroad_clkgate.sv, a latch model of the gate. A random-input Icarus run of 200,000 cycles gave outputs equal to the ungated logic's in every cycle (a scratch run, not kept). The logic bench (0 failures in 97,307 checks), the reset test, the flow bench (0 route violations, setup slack 8.69 ns, hold slack 0.116 ns at the fast corner) and the gate-level power bench run on it. The logic reads 21.2 uW, over the 15 uW budget after four recorded attempts (see the note on the clock tree power), a miss listed in signoff/pending.
    * - R12
      - At the start of every track the LSB plates fall from the last code to ground while L's reset switch (about 12 kOhm through its cascode) holds it. L falls to -0.35 V at typ and fast_hot, forward-biasing the junctions on L, and the top_l reset cascode sees Vgd of 1.67 V for 4 to 10 ns at every corner.
      - breaks reliability each conversion
@@ -129,7 +129,7 @@ Findings
      - The model's trim step uses only the P side's current, so with the 30 mV shift it is 1.22 times too large and the model's trim codes are 2 to 4 below the transistors' (44 against 47 at typ). The agree row passed with the trim three codes off, and at fast_hot the model read every code one high.
      - hides model errors
      - The step is to use the mean of both sides' currents, and convert's post script is to print the model's trim code against the transistors' with a project row of at most one code at every corner.
-     - not built yet
+     - The model tracks the transistors' trim code at all five corners (47 at typ, 46 at slow_hot, 51 at slow_cold, 47 at fast_cold, 44 at fast_hot), and reads 51, 384, 639 and 972 at each, where the transistors read one code lower at slow_hot (signoff sim convert at each corner with the decks and model of commit 7b6b787, 2026-12-23). The row model_trim holds the difference within 1 code at five corners.
    * - R16
      - The whole sign-off took 297 to 433 minutes of CPU, so a 2-core machine needs over 2.5 hours against CI's 120 minutes. trim and shift held 72% of it, and in a trim run 71% of each time point was the static frontend (22 drivers and two bootstrap circuits) evaluated during calibration.
      - breaks CI on a smaller machine
@@ -139,7 +139,7 @@ Findings
      - Smaller faults: convert's post script defaults its input shift to 30 mV, a second copy of the deck's value. The logic bench's reset check leaves out en_n, search, TRIM and DOUT while RST_N is held. A top-reset comment gives gate_m at -0.2 V where slow_cold shows +0.11 V (N) and -0.17 V (P). The datasheet does not say that DNL and INL are end-point figures.
      - cosmetic to hides an error
      - Read the shift from the run, check every output in reset, correct the comment, state the definition.
-     - not built yet
+     - measure/convert.py reads input_shift_v from the run's log and fails without it. The logic bench checks en_n, search, TRIM and DOUT while RST_N is held (0 failures in 97,307 checks, commit 7b6b787). The top-reset comment gives the slow_cold figures of the review, not rerun here. The datasheet calls DNL and INL end-point figures.
    * - R18
      - The benches fed VDD through 1 Ohm with no decoupling on the macro, which a user of the macro would expect to find there. The shift run at slow_cold_bcs, mismatch sample 7, stopped with 'timestep too small' in the latch's regeneration. The review ran the same sample through with 10 pF of decoupling beside the 1 Ohm, and with an ideal supply.
      - breaks a crossing row; misstates the supply

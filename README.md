@@ -30,8 +30,10 @@ Every figure below is from one `signoff run` of each configuration in a fresh cl
 | codes: the same at every corner | 4 LSB | 1 LSB at slow_hot (50, 383, 638, 971), 0 at the other four | convert, five corners |
 | ready: cycles from reset release to READY | 64 | 53.8 | convert, five corners |
 | trim code found with one input threshold raised 30 mV, and at each DONE | above 32 | 44 (fast_hot) to 51 (slow_cold), the same at every DONE | convert, five corners |
-| agree: model against transistor codes on the same four inputs | 1 LSB | 1 LSB at slow_hot, fast_cold and fast_hot, 0 at typ and slow_cold | convert's post script, five corners |
-| power: analog blocks on transistors plus the routed logic from OpenSTA | 60 uW | 58.3 uW (8.50 analog, 49.8 logic) | convert, typ; routed logic |
+| agree: model against transistor codes on the same four inputs | 1 LSB | 1 LSB at slow_hot, 0 at the other four | convert's post script, five corners |
+| model_trim (own row): model against transistor trim code after the fourth conversion | 1 code | 0 at every corner | convert's post script, five corners |
+| power: analog blocks on transistors plus the routed logic from OpenSTA with the corrected Liberty | 60 uW | 29.7 uW (8.50 analog, 21.2 logic) | convert, typ; routed logic |
+| cell_power_ratio (own row): corrected Liberty against the kit's transistor netlists, idle flop with D = Q = 0 and 1, toggling flop, clock gate off and on | 1 to 2 | 1.05 to 1.63 | power bench |
 | settle: sampled error after a full-scale step | 0.5 LSB | 0.0009 LSB (slow_cold) to 0.070 LSB (fast_hot) | settle, five corners |
 | sampler_stress (own row): margin below VDD + 0.1 V in steady track and hold, both samplers and both top-plate resets | 0 V | 0.0998 V (slow_hot) | settle, five corners |
 | offset_mismatch: residual offset after calibration | 2 mV | 1.025 mV (slow_hot sample 7) | trim, five corners, 8 samples |
@@ -46,9 +48,9 @@ Every figure below is from one `signoff run` of each configuration in a fresh cl
 | sndr: 19.9 kHz at -1 dBFS, 125 C | 55 dB | 59.5 dB (fast_hot), 3 sigma below the mean of 30 draws | model, typ, slow_hot and fast_hot at 125 C |
 | dnl | 0.8 LSB | 0.44 LSB (fast_cold) | model, five corners, 30 draws |
 | inl (stretch row) | 1 LSB | 0.34 LSB (fast_cold) | model, five corners, 30 draws |
-| logic_bench: failed checks of the cocotb bench around the model | 0 | 0 of 96,407 | logic bench |
+| logic_bench: failed checks of the cocotb bench around the model | 0 | 0 of 97,307 | logic bench |
 | reset_test: output bits unknown after reset | 0 | 0 | Icarus reset test |
-| route, setup_slack, hold_slack: routed logic, slow and fast Liberty, 5% derate | 0, 0 ns, 0 ns | 0 violations, 8.59 ns setup (slow), 0.13 ns hold (fast) | flow bench |
+| route, setup_slack, hold_slack: routed logic, slow and fast Liberty, 5% derate | 0, 0 ns, 0 ns | 0 violations, 8.69 ns setup (slow), 0.116 ns hold (fast) | flow bench |
 | input 20 mV beyond either end of full scale | 1023 and 0 | 1023 and 0 | restart, typ |
 | cycles to READY after RST_N is pulled low in a conversion | 64 | 53.8, READY low while RST_N is held, next code 638 for 639 | restart, typ |
 | bridge_error (cdac configuration): LSB array against 31/32 of an MSB unit | 0.14 LSB | -0.086 LSB (fast_hot) to +0.032 LSB (slow corners) | cdac_bridge, five corners, extracted |
@@ -56,7 +58,7 @@ Every figure below is from one `signoff run` of each configuration in a fresh cl
 | planted faults: bridge side with two digits swapped (dnl), top_l reset cascode gate on reset_gate (sampler_stress), tracking vote at four (logic_bench), bridge drawn at the unit size (bridge_error, cdac configuration) | caught | all four caught | kawa_sar and cdac configurations |
 | crossings: settle, residual, range, noise, shift and drift at three crossing corners | as above | 18 of 18 rows met | crossings configuration, 8 samples |
 
-The crossing corners and their figures are in the design review (Crossing corners). The open items listed in signoff/pending are the peak device voltages at the edges of track and in the comparator, and the CPU time of convert, restart and the whole sign-off.
+The crossing corners and their figures are in the design review (Crossing corners). The open items listed in signoff/pending are the peak device voltages at the edges of track and in the comparator, the logic's power against its budget of 15 uW (21.2 uW), and the CPU time of convert, restart and the whole sign-off.
 
 ## CPU time
 
@@ -96,7 +98,7 @@ make setup && make convert
 
 builds the logic for d_cosim, the DAC layout, and the logic's routed block with its power report, then runs the whole converter on transistors at the typical corner, which takes about 12 minutes on one core (the command says so before it starts). It prints each code with its ideal value, the trim code at each DONE and the other figures. signoff's own table follows. The command fails only when the run itself fails, that is when its measurement finds no complete table of four conversions. `make restart` builds the same logic, layout and power report first and then runs the restart bench (about 16 minutes).
 
-`make` takes the logic through the kit's OpenROAD flow scripts (ihp-sg13g2, sg13g2_stdcell) to a routed and filled block in build/flow, in about two minutes. It then simulates the routed netlist in Icarus Verilog through the convert bench's calibration and four conversions and writes the logic's power at typical to build/flow/logic_power.txt, which convert's post script adds to the analog power. `python3 -m flow.timing`, the flow bench, prints the route violations and the derated setup and hold slack at the slow and fast Liberty corners. The logic's self-checking bench runs with `python3 -m verify.logic` (cocotb on Icarus, with the Python model as the comparator) and prints failures and checks. The reset test runs with `python3 -m verify.reset` and prints unknown_outputs. Both write their files under build/verify/, or under $SIGNOFF_DIR when signoff runs them. The tests run with
+`make` takes the logic through the kit's OpenROAD flow scripts (ihp-sg13g2, sg13g2_stdcell) to a routed and filled block in build/flow, in about two minutes. It then simulates the routed netlist in Icarus Verilog through the convert bench's calibration and four conversions and writes the logic's power at typical to build/flow/logic_power.txt, which convert's post script adds to the analog power. The power is taken with a copy of the kit's typical Liberty that flow/liberty.py writes, in which a pin's unconditional internal power table covers only the states that its conditional tables leave, because OpenSTA would add both. The same script (`python3 -m flow.power`, the power bench) checks that copy against the kit's flop and clock gate simulated from their transistor netlists in ngspice and prints each case's energy a cycle and their ratio. The logic's RTL instantiates the platform's OPENROAD_CLKGATE, which the flow maps to sg13g2_lgcp_1, and its own simulations take the latch model in rtl/openroad_clkgate.sv. `python3 -m flow.timing`, the flow bench, prints the route violations and the derated setup and hold slack at the slow and fast Liberty corners. The logic's self-checking bench runs with `python3 -m verify.logic` (cocotb on Icarus, with the Python model as the comparator) and prints failures and checks. The reset test runs with `python3 -m verify.reset` and prints unknown_outputs. Both write their files under build/verify/, or under $SIGNOFF_DIR when signoff runs them. The tests run with
 
 ```
 make test
@@ -111,11 +113,11 @@ CI runs `bash .ci/run`, which installs what it uses, builds from source, runs th
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: sampler, top_reset, cdac, drive_enable, driver, driver_lsb, comparator, trim_array, decap; dac_array joins the DAC and both top-plate resets, frontend joins dac_array with the samplers and drivers, calibration_view holds dac_array's bottom plates with the drivers' output devices, and kawa_sar_core joins frontend with the comparator, trim array, decap, kit cells and estimated wire loads; sar_logic wraps the Verilated logic for d_cosim |
-| rtl/ | sar_logic.sv and its co-simulation wrapper |
+| rtl/ | sar_logic.sv, its co-simulation wrapper and the simulation model of the clock gate |
 | layout/ | the gdstk script that draws the DAC, and the script that makes its picture |
 | benches/ | ngspice decks: convert, restart, settle, trim, shift, probe, view_check, noise and cdac_bridge |
 | model/ | the Python model: charge equations of both DACs, successive approximation with kT/C, comparator offset, trim and noise, DNL and INL, SNDR, the block runs that give its parameters, the model bench, the agreement in convert's post script and the long runs |
-| flow/ | the OpenROAD flow of the logic (configuration, SDC, tracks, global-route settings and its script), the flow bench that counts route violations and times the routed logic at the slow and fast corners, and the gate-level testbench and script that give the logic's power at typical |
+| flow/ | the OpenROAD flow of the logic (configuration, SDC, tracks, global-route settings and its script), the flow bench that counts route violations and times the routed logic at the slow and fast corners, the gate-level testbench and script that give the logic's power at typical, the Liberty copy's generator, and the cross-check of the kit's cells on transistors |
 | verify/ | the cocotb bench of the logic around the Python model, the Icarus reset test, and their runners |
 | measure/ | post scripts of the whole-circuit runs (codes, ready time, power, trim, agreement), the settle bench's device voltages, the CPU table that CI prints and the datasheet's plots |
 | sizing/ | gm/ID, switch and delay sweeps, with the small tables they write |

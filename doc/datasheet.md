@@ -67,18 +67,20 @@ The trim code is tracked in cycle 14 of every conversion by up and down probes. 
 | Trim reach, smaller end | at least 45 mV | 52.7 mV (slow_cold) to 78.7 mV (fast_hot) | trim, five corners | extracted |
 | Comparator input noise, an estimate from .noise over the integration phase | 500 uV | 103 uV (slow_cold) to 195 uV (fast_hot) | noise, five corners | schematic |
 | SNDR, 19.9 kHz at -1 dBFS, 125 C, mean - 3 sigma of 30 draws | at least 55 dB | 59.5 dB (fast_hot), 59.6 (typ), 59.8 (slow_hot) | model, three process corners at 125 C | model |
-| DNL, mean + 3 sigma of 30 draws | 0.8 LSB | 0.44 LSB (fast corners), 0.42 (slow corners), 0.41 (typ) | model, five corners | model |
-| INL, mean + 3 sigma of 30 draws, stretch | 1 LSB | 0.34 LSB (fast corners) | model, five corners | model |
+| DNL (end-point), mean + 3 sigma of 30 draws | 0.8 LSB | 0.44 LSB (fast corners), 0.42 (slow corners), 0.41 (typ) | model, five corners | model |
+| INL (end-point), mean + 3 sigma of 30 draws, stretch | 1 LSB | 0.34 LSB (fast corners) | model, five corners | model |
 | Model against transistor codes on the four inputs | 1 LSB | 1 LSB at slow_hot, fast_cold and fast_hot, 0 at typ and slow_cold | convert's post script, five corners | model and extracted |
-| Power at 1.2 V, 27 C | 60 uW | 58.3 uW: 8.50 uW analog (VDD, VREF, VRST) and 49.8 uW logic | convert, typ, and the routed logic in OpenSTA | extracted, and routed logic |
-| Logic bench failures | 0 | 0 of 96,407 checks | logic bench (cocotb on Icarus) | RTL |
+| Model against transistor trim code after the fourth conversion (project row) | 1 code | 0 codes at every corner | convert's post script, five corners | model and extracted |
+| Power at 1.2 V, 27 C | 60 uW | 29.7 uW: 8.50 uW analog (VDD, VREF, VRST) and 21.2 uW logic | convert, typ, and the routed logic in OpenSTA with the corrected Liberty | extracted, and routed logic |
+| Corrected Liberty against kit cells on transistors (project row) | 1 to 2 | 1.05 to 1.63 over five cases | power bench | kit cells |
+| Logic bench failures | 0 | 0 of 97,307 checks | logic bench (cocotb on Icarus) | RTL |
 | Unknown output bits after reset | 0 | 0 | reset test (Icarus) | RTL |
 | Route violations of the logic | 0 | 0 | flow bench | routed logic |
-| Setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | setup 8.59 ns (slow), hold 0.13 ns (fast) | flow bench | routed logic |
+| Setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | setup 8.69 ns (slow), hold 0.116 ns (fast) | flow bench | routed logic |
 | Code of inputs 20 mV beyond full scale | 1023 and 0 | 1023 and 0 | restart, typ | extracted |
 | Cycles to READY after RST_N pulled low in a conversion | 64 | 53.8, first code after it 638 for 639 | restart, typ | extracted |
 
-"Extracted" means the whole circuit or the block bench with the drawn DAC's extracted netlist and every other block as a schematic. The model's transition levels come from its static charge equations with the noise off, and its SNDR record includes kT/C and the comparator noise from the block run, with the noise seed printed by each run. In the model the residual offset is the trim level nearest zero, estimated statically from the pair's current difference and the trim's capacitance in the integration phase. The model's trim codes in convert's post script are 2 to 4 codes below the transistor runs', and its four codes differ from the transistor codes by at most 1 LSB.
+"Extracted" means the whole circuit or the block bench with the drawn DAC's extracted netlist and every other block as a schematic. The model's transition levels come from its static charge equations with the noise off, and its SNDR record includes kT/C and the comparator noise from the block run, with the noise seed printed by each run. In the model the residual offset is the trim level nearest zero, estimated statically from the pair's current difference and the trim's capacitance in the integration phase. The model's trim step takes the mean of both sides' integration currents, and its trim code in convert's post script equals the transistor runs' at every corner. Its four codes differ from the transistor codes by at most 1 LSB. DNL and INL are end-point figures, taken against the straight line through the first and last transitions.
 
 ## Offset before and after trim
 
@@ -109,24 +111,36 @@ The plots show the model at typ for mismatch sample 12, the sample with the larg
 | Part | Power at typical, 1.2 V | Source |
 |---|---|---|
 | Analog blocks: VDD, VREF and VRST on transistors, over steady conversion, the decap's gate leakage included | 8.50 uW | convert, typ, extracted DAC |
-| Logic: registers | 36.0 uW | OpenSTA, routed netlist with SPEF, typical Liberty |
-| Logic: clock tree | 8.7 uW | the same |
-| Logic: combinational | 5.1 uW | the same |
-| Total | 58.3 uW, against 60 uW | |
+| Logic: registers and clock gates | 11.5 uW | OpenSTA, routed netlist with SPEF, corrected typical Liberty |
+| Logic: clock tree | 5.2 uW | the same |
+| Logic: combinational | 4.4 uW | the same |
+| Total | 29.7 uW, against 60 uW | |
 
-Over the corners the analog power is 7.3 uW (slow_hot) to 17.4 uW (fast_hot), of which the decap's gate leakage is 0.4 uW at typ and 5.7 uW at fast_hot. The logic's activity comes from a gate-level Icarus run of the routed netlist through the same calibration and four conversions as the convert bench, taken over the steady conversions. The margin to the limit is 1.7 uW. The 74 registers, clocked every cycle, take most of the logic's power, so clock gating of the registers that change once a conversion (DOUT, TRIM) is the next saving. It is not built.
+Over the corners the analog power is 7.3 uW (slow_hot) to 17.4 uW (fast_hot), of which the decap's gate leakage is 0.4 uW at typ and 5.7 uW at fast_hot. The logic's activity comes from a gate-level Icarus run of the routed netlist through the same calibration and four conversions as the convert bench, taken over the steady conversions. At 500 kS/s and 9.6 effective bits (the model's SNDR of 59.6 dB at typ and 125 C, mean - 3 sigma), the Walden figure of merit is 76 fJ a conversion step.
+
+The logic's power is taken with a copy of the kit's typical Liberty made by flow/liberty.py. OpenSTA adds a pin's unconditional internal power table on top of the conditional one that applies, so each such table is given the condition of the states that the others leave (or removed where none is left). The kit's file as it is gives 32.5 uW for the same logic. The power bench checks the copy against the kit's transistor netlists at 0.0966 ns slew and 1 fF load:
+
+| Case | Corrected Liberty | Transistors | Ratio |
+|---|---|---|---|
+| sg13g2_dfrbpq_1 idle, D = Q = 0 | 20.9 fJ a cycle | 19.1 fJ | 1.09 |
+| sg13g2_dfrbpq_1 idle, D = Q = 1 | 31.5 fJ | 19.3 fJ | 1.63 |
+| sg13g2_dfrbpq_1 toggling every cycle | 58.6 fJ | 43.8 fJ | 1.34 |
+| sg13g2_lgcp_1 disabled | 15.5 fJ | 14.3 fJ | 1.08 |
+| sg13g2_lgcp_1 enabled | 30.4 fJ | 28.9 fJ | 1.05 |
+
+Of the 64 registers, DOUT and the tracking registers (code, up and probes) sit behind two sg13g2_lgcp_1 clock gates, which open at the edge that decides bit 0 and at the probe edge of cycle 14 (and at the end of each trim bit in the search). TRIM, search, track, rst_top, the bits and the reset synchroniser keep every clock edge, because they change twice a conversion or carry the sampler's switch ordering. These 44 registers take about 11 uW, so the logic misses the 15 uW that the plan budgets for it, a miss listed in signoff/pending.
 
 ## Area
 
 | Part | Area | Source |
 |---|---|---|
 | DAC, both sides with bridges, sampling units and dummy ring | 0.0169 mm² (16,855 um²) | drawn, cdac configuration of the sign-off |
-| Logic, standard cells (602 cells, 74 registers) | 0.0084 mm² | OpenROAD flow, cell area |
-| Logic block as the stock flow places it, 38% utilisation with its power ring | 0.0345 mm² (185.9 um square) | OpenROAD flow |
+| Logic, standard cells (544 cells, 64 registers, 2 clock gates) | 0.0074 mm² (7,366 um²) | OpenROAD flow, cell area |
+| Logic block as routed, 55% utilisation with its power ring | 0.0217 mm² (147.3 um square) | OpenROAD flow |
 | Samplers, drivers, comparator, trim array and kit cells | about 0.003 mm² | estimate, not drawn |
 | Supply decoupling (decap), thin-oxide NMOS gate of 800 um² | about 0.001 mm² with its wiring | estimate, not drawn |
 
-With the logic placed at about 70% utilisation beside the analog blocks, the macro is an estimated 0.033 mm², over the 0.03 mm² aimed at in the plan. The DAC is 0.004 mm² over its own share because of its shielding mesh and bus channels. The blocks other than the DAC are not drawn, so their area is an estimate.
+With the logic's cells placed at about 70% utilisation beside the analog blocks, the macro is an estimated 0.031 mm², over the 0.03 mm² aimed at in the plan. The DAC is 0.004 mm² over its own share because of its shielding mesh and bus channels. The blocks other than the DAC are not drawn, so their area is an estimate.
 
 ![Drawn DAC](cdac_layout.png)
 
