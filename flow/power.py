@@ -10,7 +10,7 @@ import sys
 
 from measure.cpu import process_seconds
 
-from .cells import cell_figures, corrected_typ_liberty
+from .cells import cell_figures, corrected_typ_liberty, power_row
 from .sta import RESULTS, WORK, FlowError, check_annotation, design_commands, liberty, required, run_sta
 
 BENCH = pathlib.Path("flow/power_bench.v")
@@ -106,16 +106,7 @@ def window_vcd(lines, start, end):
 
 def total_power_w(report):
     """Total power in W from report_power."""
-    found = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%$", report, re.MULTILINE)
-    if len(found) != 1:
-        raise FlowError("the power report has no single Total row")
-    try:
-        internal, switching, leakage, total = (float(value) for value in found[0])
-    except ValueError:
-        raise FlowError(f"the power report's Total row {found[0]} is not numbers") from None
-    if not total > 0 or abs(internal + switching + leakage - total) > 1e-3 * total:
-        raise FlowError(f"the power report's Total row {found[0]} does not add up")
-    return total
+    return power_row(report)[3]
 
 
 def check_activity(text):
