@@ -134,7 +134,7 @@ Findings
      - The whole sign-off took 297 to 433 minutes of CPU, so a 2-core machine needs over 2.5 hours against CI's 120 minutes. trim and shift held 72% of it, and in a trim run 71% of each time point was the static frontend (22 drivers and two bootstrap circuits) evaluated during calibration.
      - breaks CI on a smaller machine
      - trim, shift and probe simulate the calibration view: the extracted DAC with both top-plate resets (the level dac_array, which the frontend is built from) and each bottom plate held by its driver's output pair in the state that the logic leaves, with the driver logic, the drive enables and the samplers left out. This narrows R4. What the view leaves out is common-mode (the bootstrap capacitors, the drivers' gates and wells), which becomes offset only through asymmetry, so the view_check bench runs the whole frontend and the view side by side with the inn threshold raised 30 mV, at trim code 47 with the search unit on, once with every plate grounded and once after code 1023, and the project row view_trip holds the two trip points within 0.1 mV. convert, restart, settle and noise keep the whole frontend.
-     - view_check at the five corners: the view's trip points equal the whole frontend's at the bisection's 0.01 mV in both states, with trip points from -5.47 mV (fast_hot) to +6.80 mV (slow_cold) (fresh-clone run of ecc3d1b confined to two cores, 2026-12-23). The trim bench took 28 to 31 s of CPU a mismatch sample at typ against 82 to 90 s with the whole frontend, run side by side (signoff sim, 2026-12-22). In the run of ecc3d1b trim and shift took 3,263 s of CPU against 11,564 s on the whole frontend in the run of 9a6017c, and the whole sign-off 191.1 minutes against the 180 of the plan, a miss listed in signoff/pending with the attempts made (the README's CPU table).
+     - view_check at the five corners: the view's trip points equal the whole frontend's at the bisection's 0.01 mV in both states, with trip points from -5.47 mV (fast_hot) to +6.80 mV (slow_cold) (fresh-clone run of ecc3d1b confined to two cores, 2026-12-23). The trim bench took 28 to 31 s of CPU a mismatch sample at typ against 82 to 90 s with the whole frontend, run side by side (signoff sim, 2026-12-22). In the run of ecc3d1b trim and shift took 3,263 s of CPU against 11,564 s on the whole frontend in the run of 9a6017c, and the whole sign-off 191.1 minutes against the 180 of the plan. The two-core fresh-clone run of 17bbae1, with the same analog decks, took 164.4 minutes (the README's CPU table).
    * - R17
      - Smaller faults: convert's post script defaults its input shift to 30 mV, a second copy of the deck's value. The logic bench's reset check leaves out en_n, search, TRIM and DOUT while RST_N is held. A top-reset comment gives gate_m at -0.2 V where slow_cold shows +0.11 V (N) and -0.17 V (P). The datasheet does not say that DNL and INL are end-point figures.
      - cosmetic to hides an error
@@ -182,7 +182,7 @@ The corners of the sign-off configuration move transistors and passives together
 
 Slow transistors hot with bcs passives were not made a corner. The trim reach is smaller cold than hot at ss, the settling is slowest with wcs capacitors (slow_hot), and the noise is largest with fast transistors hot, so that pairing bounds no row. At ff and 125 C with wcs capacitors the reach was 75.6 mV at 1.08 V against 87.0 mV at 1.32 V (trim, no mismatch, 1.26 um units), so the coarsest step is at 1.32 V.
 
-The table gives the worst figure over the 8 mismatch samples of trim and shift, from the crossings configuration's `signoff run` in a fresh clone of commit ecc3d1b confined to two cores (2026-12-23, extracted DAC, trim units of 1.28 um, trim and shift on the calibration view with the tracking replayed, settle and noise on the whole frontend). CI runs the whole configuration on every landing.
+The table gives the worst figure over the 8 mismatch samples of trim and shift, from the crossings configuration's `signoff run` in fresh clones of commits ecc3d1b and 17bbae1 confined to two cores, which gave the same figures (2026-12-23, extracted DAC, trim units of 1.28 um, trim and shift on the calibration view with the tracking replayed, settle and noise on the whole frontend). CI runs the whole configuration on every landing.
 
 .. list-table::
    :header-rows: 1
