@@ -128,7 +128,7 @@ The logic's power is taken with a copy of the kit's typical Liberty made by flow
 | sg13g2_lgcp_1 disabled | 15.5 fJ | 14.3 fJ | 1.08 |
 | sg13g2_lgcp_1 enabled | 30.4 fJ | 28.9 fJ | 1.05 |
 
-Of the 64 registers, DOUT and the tracking registers (code, up and probes) sit behind two sg13g2_lgcp_1 clock gates, which open at the edge that decides bit 0 and at the probe edge of cycle 14 (and at the end of each trim bit in the search). TRIM, search, track, rst_top, the bits and the reset synchroniser keep every clock edge, because they change twice a conversion or carry the sampler's switch ordering. These 44 registers take about 11 uW, so the logic misses the 15 uW that the plan budgets for it, a miss listed in signoff/pending.
+Of the 64 registers, DOUT and the tracking registers (code, up and probes) sit behind two sg13g2_lgcp_1 clock gates. DOUT's gate opens at the edge that decides bit 0, and the tracking registers' gate at the probe edge of cycle 14 and at the end of each trim bit in the search. The other 44 registers of the routed netlist (holding the state and count, the votes, the bits, TRIM, search, track, rst_top, en_n, READY, DONE and the reset synchroniser) keep every clock edge, because they change in most cycles, change twice a conversion or carry the sampler's switch ordering. At about 0.25 uW each they take 11 uW, so the logic misses the 15 uW that the plan budgets for it, a miss listed in signoff/pending.
 
 ## Area
 
