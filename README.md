@@ -85,7 +85,7 @@ CI prints the CPU time of every run after the sign-off (`python3 -m measure.cpu`
 | cdac | cdac_bridge, with and without the planted fault | 10 | 2 | 0 |
 | all | | 575 | 9,862 (164.4 minutes) | |
 
-The whole sign-off took 164.4 minutes against its 180 in this run, and restart (716 s) kept within its 720 s, while convert (631 s at its longest) misses its 600 s by 31 s, a miss listed in signoff/pending. The analog decks are the same as in the two-core fresh-clone run of commit ecc3d1b (2026-12-23, 6,314 s of wall time), which took 11,464 s (191.1 minutes), convert 676 s at its longest and restart 914 s. Both runs were made alone on the same machine, so the 14% between them is the spread of CPU time from one run to the next, and the budget is met here with 15.6 minutes to spare, less than that spread. In the run of 9a6017c (8 cores), before the calibration view, the same sign-off took 25,954 s, with 11,564 s in trim and shift against 2,900 s here. The 8-core fresh-clone run of commit 05844eb (`bash .ci/run`, empty HOME, CI=true, 2026-12-23, 3,051 s of wall time) took 14,432 s (240.5 minutes): with eight runs at once each run takes about a quarter more CPU than with two. The attempts to cut it, with their figures, are in the notes on the calibration benches' and convert's CPU time.
+The whole sign-off took 164.4 minutes against its 180 in this run, and restart (716 s) kept within its 720 s, while convert (631 s at its longest) misses its 600 s by 31 s, a miss listed in signoff/pending. The analog decks are the same as in the two-core fresh-clone run of commit ecc3d1b (2026-12-23, 6,314 s of wall time), which took 11,464 s (191.1 minutes), convert 676 s at its longest and restart 914 s. Both runs were made alone on the same machine, so the 14% between them is the spread of CPU time from one run to the next, and the budget is met here with 15.6 minutes to spare, less than that spread. In the run of 9a6017c (8 cores), before the calibration view, the same sign-off took 25,954 s, with 11,564 s in trim and shift against 2,900 s here. The 8-core fresh-clone run of commit 05844eb (`bash .ci/run`, empty HOME, CI=true, 2026-12-23, 3,051 s of wall time) took 14,432 s (240.5 minutes), while the same run of commit ae57ee7 (2,200 s of wall time), with this table's decks, took 9,665 s (161.1 minutes), convert 560 s at its longest and restart 815 s, over its 720 s there. The attempts to cut it, with their figures, are in the notes on the calibration benches' and convert's CPU time.
 
 ## Running it
 
