@@ -57,6 +57,10 @@ rhn di_n hold_n 1e12 noisy=0
 vhp hold_p 0 dc 0
 vhn hold_n 0 dc 0
 
+* the comparator's early-reset hold is bistable at a dc point with clkb low, and the operating point
+* found it set at slow_hot and fast_cold. a noiseless 1 kOhm to ground clears it for the noise analysis.
+rclear xcmp.stop 0 1e12 noisy=0
+
 * differential di current as a voltage, 1 V per mA
 hsp sense_p 0 vhp 1k
 hsn sense sense_p vhn -1k
@@ -124,6 +128,7 @@ alter vhp dc = v_hold
 alter vhn dc = v_hold
 alter rhp resistance = 1m
 alter rhn resistance = 1m
+alter rclear resistance = 1k
 
 * gain from the top-plate difference to the sensed current
 alter vrstp_source acmag = 0.5
@@ -137,10 +142,10 @@ noise v(sense) vrstp_source dec 40 100 100g 1
 setplot noise1
 let f = frequency
 let output_sq = 0 * f
-foreach device xtail.nsg13_lv_pmos xinp.nsg13_lv_pmos xinn.nsg13_lv_pmos xcip.nsg13_lv_pmos xcin.nsg13_lv_pmos xlp.nsg13_lv_pmos xln.nsg13_lv_pmos xinvs.xp0.nsg13_lv_pmos xinvr.xp0.nsg13_lv_pmos xsrp.xp0.nsg13_lv_pmos xsrp.xp1.nsg13_lv_pmos xsrn.xp0.nsg13_lv_pmos xsrn.xp1.nsg13_lv_pmos
+foreach device xtail.nsg13_lv_pmos xinp.nsg13_lv_pmos xinn.nsg13_lv_pmos xcip.nsg13_lv_pmos xcin.nsg13_lv_pmos xlp.nsg13_lv_pmos xln.nsg13_lv_pmos xinvs.xp0.nsg13_lv_pmos xinvr.xp0.nsg13_lv_pmos xsrp.xp0.nsg13_lv_pmos xsrp.xp1.nsg13_lv_pmos xsrn.xp0.nsg13_lv_pmos xsrn.xp1.nsg13_lv_pmos xreset.xp0.nsg13_lv_pmos xreset.xp1.nsg13_lv_pmos
   let output_sq = output_sq + {onoise_n.xcmp.$device} ^ 2
 end
-foreach device xnp.nsg13_lv_nmos xnn.nsg13_lv_nmos xrdp.nsg13_lv_nmos xrdn.nsg13_lv_nmos xrlp.nsg13_lv_nmos xrln.nsg13_lv_nmos xinvs.xn0.nsg13_lv_nmos xinvr.xn0.nsg13_lv_nmos xsrp.xn0.nsg13_lv_nmos xsrp.xn1.nsg13_lv_nmos xsrn.xn0.nsg13_lv_nmos xsrn.xn1.nsg13_lv_nmos
+foreach device xnp.nsg13_lv_nmos xnn.nsg13_lv_nmos xrdp.nsg13_lv_nmos xrdn.nsg13_lv_nmos xrlp.nsg13_lv_nmos xrln.nsg13_lv_nmos xinvs.xn0.nsg13_lv_nmos xinvr.xn0.nsg13_lv_nmos xsrp.xn0.nsg13_lv_nmos xsrp.xn1.nsg13_lv_nmos xsrn.xn0.nsg13_lv_nmos xsrn.xn1.nsg13_lv_nmos xreset.xn0.nsg13_lv_nmos xreset.xn1.nsg13_lv_nmos
   let output_sq = output_sq + {onoise_n.xcmp.$device} ^ 2
 end
 foreach device xsp5.nsg13_lv_nmos xsp4.nsg13_lv_nmos xsp3.nsg13_lv_nmos xsp2.nsg13_lv_nmos xsp1.nsg13_lv_nmos xsp0.nsg13_lv_nmos xsn5.nsg13_lv_nmos xsn4.nsg13_lv_nmos xsn3.nsg13_lv_nmos xsn2.nsg13_lv_nmos xsn1.nsg13_lv_nmos xsn0.nsg13_lv_nmos xss.nsg13_lv_nmos xinv5.xn0.nsg13_lv_nmos xinv4.xn0.nsg13_lv_nmos xinv3.xn0.nsg13_lv_nmos xinv2.xn0.nsg13_lv_nmos xinv1.xn0.nsg13_lv_nmos xinv0.xn0.nsg13_lv_nmos

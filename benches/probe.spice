@@ -1,4 +1,4 @@
-probe bench: trip point of the offset probe with the plates holding code 0, then code 1023
+probe bench: trip point of the offset probe after code 0, then after code 1023, the lsb plates at ground
 .include spice/dac_array.spice
 .include spice/calibration_view.spice
 .param period=40n evaluate=15n
@@ -26,7 +26,8 @@ vdn rstn_in vrst_in dc 0
 rrstp rstp_in vrstp 10
 rrstn rstn_in vrstn 10
 
-* last code on the bottom plates, as the drivers' output gates: low for a bit that is set
+* last code on the msb plates, as the drivers' output gates: low for a bit that is set. the view
+* holds the lsb plates at ground, as the logic does from the bit-0 edge on
 vgates_p gates_p_in 0 {vdd}
 vgates_n gates_n_in 0 0
 xbgates_p gates_p gates_p_in vdd 0 sg13g2_buf_4

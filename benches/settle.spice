@@ -26,7 +26,7 @@ vp9_source p9_in 0 pwl(0 0 425n 0 425.1n {vdd})
 vp_source p_in 0 pwl(0 0 550n 0 550.1n {vdd})
 vn9_source n9_in 0 pwl(0 {vdd} 425n {vdd} 425.1n 0)
 vn_source n_in 0 pwl(0 {vdd} 550n {vdd} 550.1n 0)
-vnl_source nl_in 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 425n 0 425.1n {vdd} 550n {vdd} 550.1n 0)
+vnl_source nl_in 0 pwl(0 0 425n 0 425.1n {vdd} 550n {vdd} 550.1n 0)
 xbuffer_track track track_in vdd 0 sg13g2_buf_4
 xbuffer_reset rst_top reset_in vdd 0 sg13g2_buf_2
 xbuffer_p9 bitp9 p9_in vdd 0 sg13g2_buf_1
@@ -67,17 +67,19 @@ cw_inn vinn 0 15f $ input pin to sampler, 100 um of metal3 at 0.15 fF/um
 .tran 0.2n 675n
 .save v(inn_in) v(inp_in) v(rst_top) v(top_ln) v(top_lp) v(top_mn) v(top_mp) v(track) v(vdd) v(vinn) v(vinp)
 + v(vref) v(vrst) v(xfe.botn10) v(xfe.botn5) v(xfe.botn6) v(xfe.botn7) v(xfe.botn8) v(xfe.botn9) v(xfe.botp10)
-+ v(xfe.botp5) v(xfe.botp6) v(xfe.botp7) v(xfe.botp8) v(xfe.botp9) v(xfe.xdn9.down) v(xfe.xdp9.up_bar)
-+ v(xfe.xsn.boot_bottom) v(xfe.xsn.boot_gate) v(xfe.xsn.boot_top) v(xfe.xsn.cascode) v(xfe.xarray.xrn.gate_m)
-+ v(xfe.xsn.hold_4) v(xfe.xsn.hold_last) v(xfe.xsn.hold_late) v(xfe.xarray.xrn.kick) v(xfe.xarray.xrn.low_rail)
-+ v(xfe.xsn.pass_gate) v(xfe.xarray.xrn.pulse) v(xfe.xarray.xrn.pulse_mid) v(xfe.xarray.xrn.reset_bar) v(xfe.xarray.xrn.reset_gate)
-+ v(xfe.xarray.xrn.reset_l) v(xfe.xarray.xrn.reset_late) v(xfe.xarray.xrn.reset_mid) v(xfe.xsn.track_1) v(xfe.xsn.track_2)
-+ v(xfe.xsn.track_3) v(xfe.xsn.track_5) v(xfe.xsn.track_late) v(xfe.xsn.track_later) v(xfe.xsp.boot_bottom)
-+ v(xfe.xsp.boot_gate) v(xfe.xsp.boot_top) v(xfe.xsp.cascode) v(xfe.xarray.xrp.gate_m) v(xfe.xsp.hold_4)
-+ v(xfe.xsp.hold_last) v(xfe.xsp.hold_late) v(xfe.xarray.xrp.kick) v(xfe.xarray.xrp.low_rail) v(xfe.xsp.pass_gate)
-+ v(xfe.xarray.xrp.pulse) v(xfe.xarray.xrp.pulse_mid) v(xfe.xarray.xrp.reset_bar) v(xfe.xarray.xrp.reset_gate) v(xfe.xarray.xrp.reset_l)
-+ v(xfe.xarray.xrp.reset_late) v(xfe.xarray.xrp.reset_mid) v(xfe.xsp.track_1) v(xfe.xsp.track_2) v(xfe.xsp.track_3)
-+ v(xfe.xsp.track_5) v(xfe.xsp.track_late) v(xfe.xsp.track_later)
++ v(xfe.botp5) v(xfe.botp6) v(xfe.botp7) v(xfe.botp8) v(xfe.botp9) v(xfe.xarray.xrn.gate_m)
++ v(xfe.xarray.xrn.kick) v(xfe.xarray.xrn.low_rail) v(xfe.xarray.xrn.m_up_bar) v(xfe.xarray.xrn.m_up_mid)
++ v(xfe.xarray.xrn.pulse) v(xfe.xarray.xrn.pulse_mid) v(xfe.xarray.xrn.reset_bar) v(xfe.xarray.xrn.reset_gate)
++ v(xfe.xarray.xrn.reset_l) v(xfe.xarray.xrn.reset_late) v(xfe.xarray.xrn.reset_mid) v(xfe.xarray.xrp.gate_m)
++ v(xfe.xarray.xrp.kick) v(xfe.xarray.xrp.low_rail) v(xfe.xarray.xrp.m_up_bar) v(xfe.xarray.xrp.m_up_mid)
++ v(xfe.xarray.xrp.pulse) v(xfe.xarray.xrp.pulse_mid) v(xfe.xarray.xrp.reset_bar) v(xfe.xarray.xrp.reset_gate)
++ v(xfe.xarray.xrp.reset_l) v(xfe.xarray.xrp.reset_late) v(xfe.xarray.xrp.reset_mid) v(xfe.xdn9.down)
++ v(xfe.xdp9.up_bar) v(xfe.xsn.boot_bottom) v(xfe.xsn.boot_gate) v(xfe.xsn.boot_top) v(xfe.xsn.cascode)
++ v(xfe.xsn.hold_4) v(xfe.xsn.hold_last) v(xfe.xsn.hold_late) v(xfe.xsn.pass_gate) v(xfe.xsn.track_1)
++ v(xfe.xsn.track_2) v(xfe.xsn.track_3) v(xfe.xsn.track_5) v(xfe.xsn.track_late) v(xfe.xsn.track_later)
++ v(xfe.xsp.boot_bottom) v(xfe.xsp.boot_gate) v(xfe.xsp.boot_top) v(xfe.xsp.cascode) v(xfe.xsp.hold_4)
++ v(xfe.xsp.hold_last) v(xfe.xsp.hold_late) v(xfe.xsp.pass_gate) v(xfe.xsp.track_1) v(xfe.xsp.track_2)
++ v(xfe.xsp.track_3) v(xfe.xsp.track_5) v(xfe.xsp.track_late) v(xfe.xsp.track_later)
 
 .control
 run
@@ -86,9 +88,9 @@ run
 * units, is the weighted bottom-plate mean less the top plate, with the bridge
 * (1/32) and the estimated parasitic of top_m (comparator 50 fF, wire 10 fF, switch
 * 3 fF: 2.9%) on the top plate's side. it is fixed once the top_m switch opens, so
-* it is read as hold_late rises, before the sampling gates fall and inject charge
-* into the floating plates, and compared with the source's final difference. the
-* top plates after the first trial would carry the same charge, but through a gain
+* it is read as track_late falls, one stage before hold_late grounds boot_bottom and
+* the sampling gates fall and inject charge into the floating plates, and compared
+* with the source's final difference. the top plates after the first trial would carry the same charge, but through a gain
 * that depends on the top_m parasitic: 1% of it is 5 LSB there, against 0.01 LSB
 * here, where both top plates sit at vrst.
 let bottom_p = (16*v(xfe.botp9) + 8*v(xfe.botp8) + 4*v(xfe.botp7) + 2*v(xfe.botp6) + v(xfe.botp5) + v(xfe.botp10))/32
@@ -97,7 +99,7 @@ let charge_p = bottom_p - 1.06*v(top_mp) + 0.031*v(top_lp)
 let charge_n = bottom_n - 1.06*v(top_mn) + 0.031*v(top_ln)
 let sampled = charge_p - charge_n - (v(inp_in) - v(inn_in))
 meas tran final_v find sampled at=420n
-meas tran open_time when v(xfe.xsp.hold_late)=0.6 rise=1
+meas tran open_time when v(xfe.xsp.track_late)=0.6 fall=1
 meas tran sampled_v find sampled at=open_time
 let error_lsb = abs(sampled_v)/1.758e-3
 
@@ -118,7 +120,7 @@ let driver_margin_ns = (drivers_on - switches_open)*1e9
 
 print error_lsb residue_lsb driver_margin_ns
 
-* device voltages of both samplers and top-plate resets for the stress measure
+* device voltages of both samplers and top-plate resets for the steady-state stress measure
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt all

@@ -39,7 +39,8 @@ vdn_v rstn_v_in vrst_in dc 0
 rrstp_v rstp_v_in vrstp_v 10
 rrstn_v rstn_v_in vrstn_v 10
 
-* whole frontend: inputs at the common mode, track low, top plates in reset, bits on two buffers
+* whole frontend: inputs at the common mode, track low, top plates in reset, msb bits on two
+* buffers and lsb bits low, as the logic leaves them from the bit-0 edge to the next track
 vcm_source cm_in 0 {vcm}
 rinp cm_in vinp 1k
 rinn cm_in vinn 1k
@@ -50,8 +51,8 @@ vbits_n bits_n_in 0 0
 xbbits_p bits_p bits_p_in vdd_f 0 sg13g2_buf_4
 xbbits_n bits_n bits_n_in vdd_f 0 sg13g2_buf_4
 xfe vinp vinn top_mp_f top_lp_f top_mn_f top_ln_f 0 vdd_f
-+ bits_p bits_p bits_p bits_p bits_p bits_p bits_p bits_p bits_p bits_p
-+ bits_n bits_n bits_n bits_n bits_n bits_n bits_n bits_n bits_n bits_n
++ bits_p bits_p bits_p bits_p bits_p 0 0 0 0 0
++ bits_n bits_n bits_n bits_n bits_n 0 0 0 0 0
 + vref_f vrstp_f vrstn_f vdd_f 0 frontend
 
 * calibration view: the drivers' output gates are low for a bit that is set
@@ -145,7 +146,7 @@ let delvto_drawn = @n.xcmp_v.xinn.nsg13_lv_pmos[delvto]
 alter @n.xcmp_v.xinn.nsg13_lv_pmos[delvto] = delvto_drawn + 0.03
 
 * state 0 holds every bottom plate at ground, as in the trim search. state 1 is the offset probe
-* after code 1023, every p plate at vref and every n plate at ground, after two cycles for the
+* after code 1023, every p msb plate at vref and every other plate at ground, after two cycles for the
 * drivers to settle. both circuits are bisected together, over +-10.24 mV in 11 steps and then
 * over +-0.16 mV about the first trip point in 5 steps, to 0.01 mV. the trip point at code 47
 * lies within 7 mV of zero at the five corners, and the probe state's within 0.05 mV of the first.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand and in Python, without circuit simulation, and reported only faults they could show. The landed first circuit was reviewed a second time, by reading its netlists, benches and waveforms with single-bench runs where a case needed one, a profile of the whole-circuit run and an RTL bench of random resets. That round added R1 to R9 below. A third review of the whole specification as built added R10 to R17, and R18 came from the crossing run that stalled. The table keeps each finding with its fix and the run that covers it. Where a run has not been made yet, the table says so.
+The plan was reviewed before any design work by reviewers who had only the specification, the locked limits and the plan. They worked concrete cases by hand and in Python, without circuit simulation, and reported only faults they could show. The landed first circuit was reviewed a second time, by reading its netlists, benches and waveforms with single-bench runs where a case needed one, a profile of the whole-circuit run and an RTL bench of random resets. That round added R1 to R9 below. A third review of the whole specification as built added R10 to R17, R18 came from the crossing run that stalled, and R19 from the first runs of the stress bench. The table keeps each finding with its fix and the run that covers it. Where a run has not been made yet, the table says so.
 
 Findings
 --------
@@ -114,17 +114,17 @@ Findings
      - At the start of every track the LSB plates fall from the last code to ground while L's reset switch (about 12 kOhm through its cascode) holds it. L falls to -0.35 V at typ and fast_hot, forward-biasing the junctions on L, and the top_l reset cascode sees Vgd of 1.67 V for 4 to 10 ns at every corner.
      - breaks reliability each conversion
      - The LSB bits of both sides are to be cleared at the edge that decides bit 0, while L and M float, and the top plates reset one edge later, so that a floating L returns to about VRST for every code.
-     - not built yet: listed in signoff/pending (sampler_transient_stress). settle shows the top_l cascode's peak of 1.55 V at typ (2026-12-22, signoff sim).
+     - rtl/sar_logic.sv clears the LSB bits at the bit-0 edge and raises rst_top at the next edge. The logic bench checks rst_top low in cycle 13 and the plates in cycles 13 to 15 (0 failures in 99,491 checks, and 2,930 failures on the previous RTL). The calibration view holds the LSB plates at ground, and probe (0.025 mV at five corners) and view_check (0 mV) hold. The stress bench's lowest L is 0.25 to 0.26 V at the five corners, and the top_l reset cascode no longer appears among its worst devices (signoff sim, 2026-12-23). convert prints lowest_l_v, held at -0.1 V or above by the row lowest_l at five corners.
    * - R13
      - At the end of track boot_bottom is grounded late, so the boot-gate discharge cascode carries contention current at Vds up to 1.49 V (slow_cold).
      - breaks reliability (hot carriers)
      - boot_bottom is to be grounded early, on hold_late.
-     - not built yet: listed in signoff/pending (sampler_transient_stress)
+     - A 2.5 um device on hold_late grounds boot_bottom, and the discharge turns on two stages later on hold_4. On settle the cascode's largest Vds is 0.80 to 0.87 V at the five corners against 1.35 to 1.49 V before, settle's error is 0.0003 to 0.086 LSB and the drivers still turn on 1.3 ns or more after the sampling switches are off (signoff sim, 2026-12-23). The samplers' largest voltage on the stress bench is within the limit at typ and the fast corners and 1.185 V at the slow corners, 10 to 20 ps at the start of track, listed in signoff/pending with the row device_stress.
    * - R14
      - Near full scale the first trial takes M to -0.13 V (-0.28 V for an input beyond full scale), and after the latch resolves the input PMOS keeps a Vgs of 1.42 to 1.46 V for 55 to 58 ns at fast_cold. No bench measures it.
      - breaks reliability, unmeasured
-     - The comparator's devices are to be measured with the samplers' over whole conversions and mended, or listed with the duration.
-     - not built yet: listed in signoff/pending (comparator_transient_stress) with the review's figures, which no bench of this project has reproduced yet
+     - The comparator's devices are to be measured with the samplers' over whole conversions and mended, or listed with the duration. The mend chosen grounds di early: once the output latch holds the decision, the comparator resets itself (tail released, di and lat grounded) until clkb rises. It adds a hold latch of three kit cells and a nand2_2 that drives the reset devices, and no port. Only releasing the tail would leave the tail and the winning di at VDD.
+     - A scratch bench of the comparator alone gave an input pair at 1.50 V (typ) to 1.62 V (fast_cold) for 55 to 60 ns before the mend. On the stress bench, with M at -0.33 V on the first trial beyond positive full scale, the comparator's largest device voltage is 1.159 V (slow_cold) to 1.390 V (fast_hot), within VDD + 0.1 V at the five corners, where the row comparator_stress holds it (signoff sim, 2026-12-23). The decision comes 0.09 to 0.21 ns later, noise reads 102 to 193 uV (103 to 195 before), and probe and view_check are unchanged. The kit standard cells inside the comparator are left out of the measure.
    * - R15
      - The model's trim step uses only the P side's current, so with the 30 mV shift it is 1.22 times too large and the model's trim codes are 2 to 4 below the transistors' (44 against 47 at typ). The agree row passed with the trim three codes off, and at fast_hot the model read every code one high.
      - hides model errors
@@ -145,6 +145,11 @@ Findings
      - breaks a crossing row; misstates the supply
      - The macro carries its own decoupling, the cell decap (an NMOS gate capacitor of about 10 pF, 800 um2), on VDD in kawa_sar_core. Every bench that has a supply puts it beside the 1 Ohm of the pin. The pin resistance stays at 1 Ohm.
      - shift at slow_cold_bcs ran all 8 mismatch samples through on the calibration view with the decap, sample 7 with a residual of 0.75 mV and a drift residual of 0.85 mV (signoff sim, 2026-12-22). The calibration view and the decap came in together, and the run did not separate their effects. On the view the same stall then appeared at fast_cold in trim and shift with or without the decap, so it is not a supply effect: trim and shift now run with a step limit of 0.08 ns in place of 0.1 ns (see the note on the trim testbench's timestep stalls). In the fresh-clone run of ecc3d1b (two cores, 2026-12-23) every trim and shift run of both configurations went through with no stalled cycle, all 8 samples at slow_cold_bcs among them; since the mismatch draws follow the order of the devices, which the bench change of that commit moved, its sample 7 is no longer the draw that stalled.
+   * - R19
+     - The stress bench, which measures every transistor of the samplers, top-plate resets, drive enables, drivers, comparator and trim array over a conversion, found further devices over VDD + 0.1 V. The drivers' long-channel PMOS (0.15/2 um in the MSB drivers, 0.3/1 um in the LSB drivers) dump their channel charge on small internal nodes as they switch, so the MSB drivers' down_1 falls to -2.9 V (4.1 V Vds at typ, 5.5 V at fast_hot) and the LSB drivers' down rises to 1.56 V. The drive enables' starved inverters take track_1 to -0.67 V (1.87 V Vgs). In the top-plate reset gate_m rose about 0.6 ns before kick lifted low_rail back to ground (1.46 V at typ), and top_m's overshoot of about 0.95 V, when the plates of a lower bit rise before those of the bit above fall, stood 1.32 V from gate_m at slow_hot. The comparator's output latch left a stack node floating (1.53 V for 61 ns at fast_cold). At 1.08 V, logic edges take the samplers, the top-plate resets and the trim array's search switch 5 to 75 mV over the limit for 10 to 40 ps.
+     - breaks reliability at edges
+     - The top-plate reset raises gate_m through nand(rst_top, kick) and holds gate_m about 0.2 VDD below ground instead of 0.3 VDD. No stack node of the top-plate reset or the comparator floats when its upper device turns off. The drivers and drive enables are to do their delaying with long devices that never switch, and the edges at 1.08 V are open.
+     - The top-plate resets are within the limit at typ, slow_hot and the fast corners, and 1.197 V at slow_cold for 30 ps. The comparator is within it everywhere (row comparator_stress). The drivers, drive enables and the edges at 1.08 V are listed in signoff/pending with the row device_stress (signoff sim of the stress bench at the five corners, 2026-12-23).
 
 Crossing corners
 ----------------

@@ -94,6 +94,7 @@ def convert_figures(waves, period, reference, expected, options=None):
         figures[f"trim_at_done_{number}"] = trim_code(waves, conversion.done + period / 2, threshold)
     for node in ("lp", "ln", "mp", "mn"):
         figures[f"lowest_{node}_v"] = waves.lowest(f"xcore.top_{node}", first_start, waves.time[-1])
+    figures["lowest_l_v"] = min(figures["lowest_lp_v"], figures["lowest_ln_v"])
     figures["analog_power_uw"] = 1e6 * waves.mean_power(supplies(), first_start, last_start)
     if options is not None and options.agree:
         figures.update(agreement(found, options))

@@ -1,6 +1,7 @@
-"""Worst terminal voltages of the samplers' and top-plate resets' transistors in the settle run."""
+"""Largest terminal voltages of the converter's transistors by group, and the lowest top plates, in the stress run."""
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -9,8 +10,6 @@ from .waves import WaveError, Waves, corner_value, run_file
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 GROUND = "0"
-EDGE_GUARD = 20e-9
-EDGE_LEAD = 1e-9
 
 
 class NetlistError(Exception):
@@ -96,87 +95,152 @@ def cell_nodes(deck_file, levels):
     return names, devices
 
 
-def frontend_sides(spice, instance_name="xfe"):
-    """Hierarchy of each sampler and top-plate reset below the frontend instance of a bench."""
-    frontend = (f"{spice}/frontend.spice", "frontend", instance_name)
-    array = (f"{spice}/dac_array.spice", "dac_array", "xarray")
-    return {
-        "xsp": [frontend, (f"{spice}/sampler.spice", "sampler", "xsp")],
-        "xsn": [frontend, (f"{spice}/sampler.spice", "sampler", "xsn")],
-        "xrp": [frontend, array, (f"{spice}/top_reset.spice", "top_reset", "xrp")],
-        "xrn": [frontend, array, (f"{spice}/top_reset.spice", "top_reset", "xrn")],
-    }
+# cells whose transistors are measured, by group, and the levels that are walked to reach them
+GROUPS = {
+    "sampler": "sampler",
+    "top_reset": "top_reset",
+    "drive_enable": "drive_enable",
+    "driver": "driver",
+    "driver_lsb": "driver",
+    "comparator": "comparator",
+    "trim_array": "trim_array",
+}
+LEVELS = ("frontend", "dac_array")
+KIT_PREFIX = "sg13g2_"
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+L_NODES = ("top_lp", "top_ln")
+M_NODES = ("top_mp", "top_mn")
 
 
-def steady(time, track, threshold, stop):
-    """Samples in steady track or hold: not from EDGE_LEAD before to EDGE_GUARD after an edge of track, and before stop.
+def kit_cells():
+    """The kit's standard-cell netlist, from $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
+    return f"{root}/{KIT_CELLS}"
 
-    The lead covers a bench input that steps with the start of track, and the guard the first trial's
-    overshoot, which the drivers release about 3 ns after the sampling edge.
+
+def measured_instances(deck_file, spice):
+    """Group and hierarchy of every instance of a measured cell in a deck, walking down through LEVELS.
+
+    The kit's standard cells inside a measured cell form a group of their own, named after it.
     """
-    keep = (time >= EDGE_GUARD) & (time <= stop)
-    for edge in ("rise", "fall"):
-        for when in track.crossings("track", threshold, edge):
-            keep &= ~((time >= when - EDGE_LEAD) & (time < when + EDGE_GUARD))
-    return keep
+    found = []
+
+    def walk(lines, above):
+        for words in lines:
+            if not words[0].lower().startswith("x"):
+                continue
+            cell = words[-1]
+            if cell not in LEVELS and cell not in GROUPS:
+                continue
+            path = f"{spice}/{cell}.spice"
+            level = above + [(path, cell, words[0])]
+            if cell in LEVELS:
+                walk(subcircuit(path, cell)[1], level)
+                continue
+            found.append((GROUPS[cell], level))
+            for inner in subcircuit(path, cell)[1]:
+                if inner[0].lower().startswith("x") and inner[-1].startswith(KIT_PREFIX):
+                    found.append((f"{GROUPS[cell]}_cells", level + [(kit_cells(), inner[-1], inner[0])]))
+
+    walk([line.split() for line in logical_lines(deck_file)], [])
+    if not found:
+        raise NetlistError(f"{deck_file} holds no instance of {', '.join(GROUPS)}")
+    return found
 
 
-def worst(waves, names, devices, side, keep):
-    """Largest |Vgs|, |Vgd| or |Vds| of a side's transistors over the kept samples, with where it was."""
+def groups_of(deck_file, spice):
+    """Node maps and transistors of every measured instance, keyed by group and instance path."""
+    groups = {}
+    for group, levels in measured_instances(deck_file, spice):
+        path = ".".join(name for _, _, name in levels)
+        groups.setdefault(group, {})[path] = cell_nodes(deck_file, levels)
+    return groups
+
+
+def nets(groups):
+    """Every bench net that the measure reads, ground left out, in a stable order."""
+    found = set(L_NODES + M_NODES + ("vdd",))
+    for instances in groups.values():
+        for names, _ in instances.values():
+            found.update(net for net in names.values() if net != GROUND)
+    return sorted(found)
+
+
+def worst(waves, names, devices, path):
+    """Largest |Vgs|, |Vgd| or |Vds| of an instance's transistors over the run, with where and when it was."""
     def volts(node):
         net = names[node]
         return np.zeros_like(waves.time) if net == GROUND else waves[net]
 
-    best = (-1.0, "", "")
+    best = (-1.0, "", "", 0.0)
     for device, drain, gate, source in devices:
         for pair, high, low in (("vgs", gate, source), ("vgd", gate, drain), ("vds", drain, source)):
-            values = np.abs(volts(high) - volts(low))[keep]
-            if values.size and values.max() > best[0]:
-                best = (float(values.max()), f"{side}.{device}", pair)
+            values = np.abs(volts(high) - volts(low))
+            index = int(values.argmax())
+            if values[index] > best[0]:
+                best = (float(values[index]), f"{path}.{device}", pair, float(waves.time[index]))
     return best
 
 
-def stress_figures(waves, sides, supply, stop):
-    threshold = supply / 2
-    keep_steady = steady(waves.time, waves, threshold, stop)
-    keep_all = waves.time <= stop
-    if not keep_steady.any():
-        raise WaveError("no steady sample before the end of the window")
+def stress_figures(waves, groups, supply):
+    """Largest device voltage by group and over all, its margin below supply + 0.1 V, and the lowest L and M."""
     figures, places = {}, {}
-    steady_worst, peak_worst = (-1.0, "", ""), (-1.0, "", "")
-    for side, (names, devices) in sides.items():
-        steady_worst = max(steady_worst, worst(waves, names, devices, side, keep_steady))
-        peak_worst = max(peak_worst, worst(waves, names, devices, side, keep_all))
-    figures["stress_steady_v"] = steady_worst[0]
-    figures["stress_peak_v"] = peak_worst[0]
-    figures["stress_margin_v"] = supply + 0.1 - steady_worst[0]
-    places["steady"] = steady_worst[1:]
-    places["peak"] = peak_worst[1:]
+    peak = (-1.0, "", "", 0.0)
+    for group, instances in groups.items():
+        group_worst = max(worst(waves, names, devices, path) for path, (names, devices) in instances.items())
+        figures[f"stress_{group}_v"] = group_worst[0]
+        figures[f"stress_{group}_margin_v"] = supply + 0.1 - group_worst[0]
+        places[group] = group_worst[1:]
+        peak = max(peak, group_worst)
+    figures["stress_peak_v"] = peak[0]
+    figures["stress_margin_v"] = supply + 0.1 - peak[0]
+    places["peak"] = peak[1:]
+    figures["lowest_l_v"] = min(float(waves[node].min()) for node in L_NODES)
+    figures["lowest_m_v"] = min(float(waves[node].min()) for node in M_NODES)
     return figures, places
+
+
+def save_lines(groups, width=100):
+    """.save lines for every net that the measure reads."""
+    lines, line = [], ".save"
+    for net in nets(groups):
+        word = f" v({net})"
+        if len(line) + len(word) > width:
+            lines.append(line)
+            line = "+"
+        line += word
+    lines.append(line)
+    return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.stress")
-    parser.add_argument("table", help="wrdata table, relative to $SIGNOFF_DIR when that is set")
-    parser.add_argument("--deck", required=True, help="the bench deck that instantiates the frontend")
-    parser.add_argument("--spice", default="spice", help="folder of the frontend and its cells")
-    parser.add_argument("--instance", default="xfe")
-    parser.add_argument("--stop", type=float, required=True, help="end of the window in seconds")
+    parser.add_argument("table", nargs="?", help="wrdata table, relative to $SIGNOFF_DIR when that is set")
+    parser.add_argument("--deck", required=True, help="the bench deck")
+    parser.add_argument("--spice", default="spice", help="folder of the cells")
     parser.add_argument("--supply", type=float, default=None, help="VDD; default $SIGNOFF_VDD")
+    parser.add_argument("--save", action="store_true", help="print the deck's .save lines and stop")
     options = parser.parse_args(argv)
-    options.supply = corner_value(parser, options.supply, "SIGNOFF_VDD", "--supply")
-    table = run_file(options.table)
     try:
-        sides = {side: cell_nodes(options.deck, levels)
-                 for side, levels in frontend_sides(options.spice, options.instance).items()}
-        figures, places = stress_figures(Waves.read(table), sides, options.supply, options.stop)
+        groups = groups_of(options.deck, options.spice)
+        if options.save:
+            print("\n".join(save_lines(groups)))
+            return 0
+        if options.table is None:
+            parser.error("a table is needed unless --save is given")
+        options.supply = corner_value(parser, options.supply, "SIGNOFF_VDD", "--supply")
+        figures, places = stress_figures(Waves.read(run_file(options.table)), groups, options.supply)
     except (WaveError, NetlistError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
+    devices = sum(len(devices) for instances in groups.values() for _, devices in instances.values())
+    print(f"devices = {devices}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for window, (device, pair) in places.items():
-        print(f"worst {window}: {pair} of {device}")
+    for group, (device, pair, when) in places.items():
+        print(f"worst {group}: {pair} of {device} at {when * 1e9:.2f} ns")
     return 0
 
 

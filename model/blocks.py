@@ -101,6 +101,10 @@ rhp di_p hold_p 1e12 noisy=0
 rhn di_n hold_n 1e12 noisy=0
 vhp hold_p 0 dc 0
 vhn hold_n 0 dc 0
+
+* the early-reset hold is bistable at a dc point with clkb low: 1 kOhm clears it for the
+* operating point, 1 TOhm in the transient
+rclear xcmp.stop 0 1e12 noisy=0
 hsp sense_p 0 vhp 1k
 hsn sense sense_p vhn -1k
 
@@ -132,6 +136,7 @@ alter vhp dc = $&v_hold
 alter vhn dc = $&v_hold
 alter rhp resistance = 1m
 alter rhn resistance = 1m
+alter rclear resistance = 1k
 save all
 op
 let sense_offset = v(sense)
@@ -179,9 +184,9 @@ rusage time
 """
 
 COMPARATOR_PMOS = ("xtail", "xinp", "xinn", "xcip", "xcin", "xlp", "xln", "xinvs.xp0", "xinvr.xp0",
-                   "xsrp.xp0", "xsrp.xp1", "xsrn.xp0", "xsrn.xp1")
+                   "xsrp.xp0", "xsrp.xp1", "xsrn.xp0", "xsrn.xp1", "xreset.xp0", "xreset.xp1")
 COMPARATOR_NMOS = ("xnp", "xnn", "xrdp", "xrdn", "xrlp", "xrln", "xinvs.xn0", "xinvr.xn0",
-                   "xsrp.xn0", "xsrp.xn1", "xsrn.xn0", "xsrn.xn1")
+                   "xsrp.xn0", "xsrp.xn1", "xsrn.xn0", "xsrn.xn1", "xreset.xn0", "xreset.xn1")
 TRIM_NMOS = tuple(f"xsp{bit}" for bit in range(5, -1, -1)) + tuple(f"xsn{bit}" for bit in range(5, -1, -1)) \
     + ("xss",) + tuple(f"xinv{bit}.xn0" for bit in range(5, -1, -1))
 TRIM_PMOS = tuple(f"xinv{bit}.xp0" for bit in range(5, -1, -1))

@@ -196,15 +196,21 @@ module sar_logic (
             4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd10, 4'd11, 4'd12: begin
               bitp  <= code_decided;
               bitn  <= ~code_decided;
+
+              // the lsb plates return to ground while the top plates still float, so the lsb
+              // array's drop cannot pull L below ground through its reset switch. the top plates
+              // are reset one edge later
               if (count == 4'd12) begin
-                en_n    <= 1'b1;
-                rst_top <= 1'b1;
-                done    <= 1'b1;
+                en_n <= 1'b1;
+                done <= 1'b1;
+                bitp <= {code_decided[9:5], 5'd0};
+                bitn <= {~code_decided[9:5], 5'd0};
               end
             end
 
             // offset probe with the search unit on
             4'd13: begin
+              rst_top <= 1'b1;
               en_n   <= 1'b0;
               search <= 1'b1;
               trim   <= up ? code + 6'd1 : code;

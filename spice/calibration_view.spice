@@ -6,7 +6,8 @@ xarray top_mp top_lp top_mn top_ln botp10 botp9 botp8 botp7 botp6 botp5 botp4 bo
 
 * bottom plates held by the drivers' output devices, whose gates the drivers leave static while
 * the comparator calibrates or probes, so the driver logic and the samplers are left out. the
-* sampling units stay grounded, as their drivers' bit is tied low.
+* sampling units stay grounded, as their drivers' bit is tied low, and so do the lsb plates, which
+* the logic clears one edge before it resets the top plates.
 xhpp10 botp10 vdd vref vdd sg13_lv_pmos w=2u l=0.13u $ as the driver's output pmos
 xhnp10 botp10 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u $ as the driver's output nmos
 xhpp9 botp9 up_bar_p vref vdd sg13_lv_pmos w=2u l=0.13u
@@ -19,16 +20,16 @@ xhpp6 botp6 up_bar_p vref vdd sg13_lv_pmos w=2u l=0.13u
 xhnp6 botp6 down_p vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhpp5 botp5 up_bar_p vref vdd sg13_lv_pmos w=2u l=0.13u
 xhnp5 botp5 down_p vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhpp4 botp4 up_bar_p vref vdd sg13_lv_pmos w=2u l=0.13u
-xhnp4 botp4 down_p vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhpp3 botp3 up_bar_p vref vdd sg13_lv_pmos w=2u l=0.13u
-xhnp3 botp3 down_p vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhpp2 botp2 up_bar_p vref vdd sg13_lv_pmos w=2u l=0.13u
-xhnp2 botp2 down_p vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhpp1 botp1 up_bar_p vref vdd sg13_lv_pmos w=2u l=0.13u
-xhnp1 botp1 down_p vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhpp0 botp0 up_bar_p vref vdd sg13_lv_pmos w=2u l=0.13u
-xhnp0 botp0 down_p vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhpp4 botp4 vdd vref vdd sg13_lv_pmos w=2u l=0.13u
+xhnp4 botp4 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhpp3 botp3 vdd vref vdd sg13_lv_pmos w=2u l=0.13u
+xhnp3 botp3 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhpp2 botp2 vdd vref vdd sg13_lv_pmos w=2u l=0.13u
+xhnp2 botp2 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhpp1 botp1 vdd vref vdd sg13_lv_pmos w=2u l=0.13u
+xhnp1 botp1 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhpp0 botp0 vdd vref vdd sg13_lv_pmos w=2u l=0.13u
+xhnp0 botp0 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhpn10 botn10 vdd vref vdd sg13_lv_pmos w=2u l=0.13u $ as the driver's output pmos
 xhnn10 botn10 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u $ as the driver's output nmos
 xhpn9 botn9 up_bar_n vref vdd sg13_lv_pmos w=2u l=0.13u
@@ -41,14 +42,14 @@ xhpn6 botn6 up_bar_n vref vdd sg13_lv_pmos w=2u l=0.13u
 xhnn6 botn6 down_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhpn5 botn5 up_bar_n vref vdd sg13_lv_pmos w=2u l=0.13u
 xhnn5 botn5 down_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhpn4 botn4 up_bar_n vref vdd sg13_lv_pmos w=2u l=0.13u
-xhnn4 botn4 down_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhpn3 botn3 up_bar_n vref vdd sg13_lv_pmos w=2u l=0.13u
-xhnn3 botn3 down_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhpn2 botn2 up_bar_n vref vdd sg13_lv_pmos w=2u l=0.13u
-xhnn2 botn2 down_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhpn1 botn1 up_bar_n vref vdd sg13_lv_pmos w=2u l=0.13u
-xhnn1 botn1 down_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhpn0 botn0 up_bar_n vref vdd sg13_lv_pmos w=2u l=0.13u
-xhnn0 botn0 down_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhpn4 botn4 vdd vref vdd sg13_lv_pmos w=2u l=0.13u
+xhnn4 botn4 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhpn3 botn3 vdd vref vdd sg13_lv_pmos w=2u l=0.13u
+xhnn3 botn3 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhpn2 botn2 vdd vref vdd sg13_lv_pmos w=2u l=0.13u
+xhnn2 botn2 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhpn1 botn1 vdd vref vdd sg13_lv_pmos w=2u l=0.13u
+xhnn1 botn1 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhpn0 botn0 vdd vref vdd sg13_lv_pmos w=2u l=0.13u
+xhnn0 botn0 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends calibration_view

@@ -42,12 +42,19 @@ xmpass_on pass_gate track_later boot_bottom vss sg13_lv_nmos w=0.5u l=0.13u
 xmpass_follow pass_gate boot_gate boot_bottom vss sg13_lv_nmos w=0.5u l=0.13u
 xmbottom boot_bottom boot_gate vin vss sg13_lv_nmos w=2u l=0.13u
 xmbottom_off boot_bottom hold_last vss vss sg13_lv_nmos w=3u l=0.13u
+* grounds boot_bottom at the start of hold, so boot_gate drops by vin before the
+* discharge below turns on. at 2.5 um boot_gate follows through xmtop: a faster drop
+* leaves it behind and stresses xmbottom, a slower one leaves it high for the discharge
+xmbottom_early boot_bottom hold_late vss vss sg13_lv_nmos w=2.5u l=0.13u
 
 * boot_gate discharge, cascoded
-* cascode is precharged to vdd in track, so the cascode device sees boot_gate - vdd
+* cascode is precharged to vdd in track, so the cascode device sees boot_gate - vdd.
+* it is pulled down two stages after boot_bottom is grounded, so the cascode device
+* never holds boot_gate at vin above the bootstrap voltage. xmoff is wide to hold
+* boot_gate near ground when vin steps down in hold (through the switch gates)
 xmcascode boot_gate vdd cascode vss sg13_lv_nmos w=2u l=0.13u
-xmcascode_on cascode hold_late vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmoff cascode hold_late vss vss sg13_lv_nmos w=0.3u l=0.26u
+xmcascode_on cascode hold_4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmoff cascode hold_4 vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * sampling switches
 * 0.8 um fingers, one per unit, so every plate has the same time constant: 3 kOhm a

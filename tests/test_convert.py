@@ -99,6 +99,13 @@ def test_lowest_voltage_of_each_node():
     assert figures["lowest_ln_v"] == pytest.approx(0.3)
 
 
+@pytest.mark.parametrize("dips, lowest", [({"top_lp": -0.2, "top_ln": 0.1}, -0.2),
+                                           ({"top_lp": 0.1, "top_ln": -0.2}, -0.2)])
+def test_lowest_l_is_the_lower_side(dips, lowest):
+    figures = convert_figures(synthetic(CODES, CODES, dips=dips), PERIOD, REFERENCE, 4)
+    assert figures["lowest_l_v"] == pytest.approx(lowest)
+
+
 def test_lowest_voltage_ignores_the_start_up():
     waves = synthetic(CODES, CODES)
     waves.columns["xcore.top_mp"][5] = -0.5

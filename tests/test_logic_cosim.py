@@ -17,6 +17,7 @@ READY_EDGE = 54
 SEARCH_EDGE = 6
 READY_LIMIT_CYCLES = 55
 CONVERSION_CYCLES = 16
+LSB_MASK = 31
 DONE_CYCLE = 13
 PROBE_CYCLE = 14
 FULL_CODE = 1023
@@ -268,18 +269,20 @@ def test_conversion_cycles(run):
                 tracking = cycle < 3
                 deciding = 3 <= cycle <= 12
                 assert run.high("v(track)", release, edge) == tracking, (number, cycle)
-                assert run.high("v(rst_top)", release, edge) != deciding, (number, cycle)
+                assert run.high("v(rst_top)", release, edge) != (deciding or cycle == DONE_CYCLE), (number, cycle)
                 assert run.high("v(en_n)", release, edge) != (deciding or cycle == PROBE_CYCLE), (number, cycle)
                 assert run.high("v(done)", release, edge) == (cycle == DONE_CYCLE), (number, cycle)
                 code_p, code_n = run.code("v(code_p)", release, edge), run.code("v(code_n)", release, edge)
                 if tracking:
                     assert code_p == 0 and code_n == 0, (number, cycle)
-                else:
+                elif deciding:
                     assert code_n == FULL_CODE - code_p, (number, cycle)
                 if cycle == 3:
                     assert code_p == 512, number
                 if cycle > 12:
-                    assert code_p == expected, (number, cycle)
+                    # the lsb plates are cleared at the edge that decides bit 0
+                    assert code_p == expected & ~LSB_MASK, (number, cycle)
+                    assert code_n == (FULL_CODE - expected) & ~LSB_MASK, (number, cycle)
 
 
 def test_reset_in_the_middle_of_a_conversion(run):

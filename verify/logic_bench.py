@@ -27,6 +27,7 @@ MOVE_VOTES = 5
 TOP_TRIM = 63
 BITS = 10
 MASK = (1 << BITS) - 1
+LSB_MASK = 31
 
 OUTPUTS = ("track", "rst_top", "en_n", "bitp", "bitn", "trim", "search", "ready", "done", "dout")
 
@@ -271,8 +272,9 @@ class Bench:
             if not self.cmp:
                 self.code = self.trial
         elif phase == 13:
-            checks.equal("plate_reset_phase", (snap["track"], snap["rst_top"], snap["en_n"], snap["search"]),
-                         (0, 1, 1, 0), where)
+            checks.equal("lsb_clear_phase", (snap["track"], snap["rst_top"], snap["en_n"], snap["search"]),
+                         (0, 0, 1, 0), where)
+            self.check_last_code(snap, where)
             checks.equal("dout_capture", snap["dout"], self.code, where)
             checks.equal("trim_valid_with_done", snap["trim"], tracking.code, where)
             self.conversions.append({"serial": self.sample_serial, "dout": snap["dout"],
@@ -280,6 +282,7 @@ class Bench:
         elif phase == 14:
             checks.equal("probe_phase", (snap["track"], snap["rst_top"], snap["en_n"], snap["search"]),
                          (0, 1, 0, 1), where)
+            self.check_last_code(snap, where)
             checks.equal("probe_trim", snap["trim"], tracking.probe_trim(), where)
             if tracking.code == TOP_TRIM:
                 checks.equal("no_up_probe_at_63", snap["trim"], TOP_TRIM, where)
@@ -288,9 +291,16 @@ class Bench:
         else:
             checks.equal("plate_reset_phase", (snap["track"], snap["rst_top"], snap["en_n"], snap["search"]),
                          (0, 1, 1, 0), where)
+            if cycle > READY_EDGE:
+                self.check_last_code(snap, where)
             checks.equal("trim_returned", snap["trim"], tracking.code, where)
             if cycle > READY_EDGE and self.probed_at_zero:
                 checks.equal("no_down_move_below_0", snap["trim"], 0, where)
+
+    def check_last_code(self, snap, where):
+        """MSB plates keep the decided code and the LSB plates are at ground after the bit-0 edge."""
+        checks.equal("last_code_plates", (snap["bitp"], snap["bitn"]),
+                     (self.code & ~LSB_MASK, ~self.code & MASK & ~LSB_MASK), where)
 
     # scenario steps
 

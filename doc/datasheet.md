@@ -38,13 +38,15 @@ The code is floor(511.5 + 512·Vd/VREF), clipped to 0..1023, where Vd = VINP −
 
 ## Timing
 
-| Cycle | Phase | Top plates | Comparator |
-|---|---|---|---|
-| 0 to 2 | track: the input is sampled on the MSB plates | at VRST | idle |
-| 3 to 12 | bits 9 to 0 | floating | evaluates while CLK is low |
-| 13 | reset, DONE high | at VRST | idle |
-| 14 | offset probe | at VRST | one decision with the search unit on |
-| 15 | reset | at VRST | idle |
+| Cycle | Phase | Top plates | MSB plates | LSB plates | Comparator |
+|---|---|---|---|---|---|
+| 0 to 2 | track: the input is sampled on the MSB plates | at VRST | on the input | ground | idle |
+| 3 to 12 | bits 9 to 0 | floating | trial code | trial code | evaluates while CLK is low, then resets itself once decided |
+| 13 | DONE high | floating | last code | ground | idle |
+| 14 | offset probe | at VRST | last code | ground | one decision with the search unit on |
+| 15 | reset | at VRST | last code | ground | idle |
+
+The LSB plates return to ground at the edge that decides bit 0, while the top plates still float, and the top plates are reset one edge later. L then returns to about VRST by itself, so its reset switch never pulls it below ground.
 
 The sampling instant is the rising CLK edge that ends cycle 2. DOUT and DONE change on the same rising edge, so DOUT must be captured on the rising CLK edge while DONE is high (the next edge after DONE rises), never on DONE's own rising edge, which has no hold margin. DOUT then holds the result until the next conversion's DONE.
 
@@ -161,6 +163,5 @@ No long run failed.
 ## Open items
 
 - The stretch row on residual offset (0.9 mV) is missed in 8 of 40 samples, worst 1.025 mV. It needs a seventh trim bit, which the 6-bit array of the specification does not have.
-- For a few ns at the edges of track, the boot-gate cascode (up to 1.49 V, slow_cold) and the top_l reset cascode (up to 1.67 V, fast_cold) exceed VDD + 0.1 V. Steady track and hold are within it.
-- The comparator's input PMOS sees |Vgs| of 1.42 to 1.46 V for 55 to 58 ns near full scale at fast_cold, a figure from the design review that no bench measures yet.
+- Not every device stays within VDD + 0.1 V at every instant yet. On the stress bench (a conversion 0.1 V beyond negative full scale and the start of one beyond positive full scale, inputs between 0 and 1.0 V), the drivers reach 2.9 to 5.5 V and the drive enables 1.7 to 2.0 V for fractions of a ns at their edges, and at 1.08 V the samplers, top-plate resets and the trim array's search switch exceed 1.18 V by 5 to 75 mV for 10 to 40 ps (signoff sim, 2026-12-23). The comparator is within the limit at every corner, and so is every other block at typ.
 - The supply decoupling is a thin-oxide gate whose leakage adds 0.4 uW at typ and 5.7 uW at fast_hot.
