@@ -146,10 +146,10 @@ Findings
      - The macro carries its own decoupling, the cell decap (an NMOS gate capacitor of about 10 pF, 800 um2), on VDD in kawa_sar_core. Every bench that has a supply puts it beside the 1 Ohm of the pin. The pin resistance stays at 1 Ohm.
      - shift at slow_cold_bcs ran all 8 mismatch samples through on the calibration view with the decap, sample 7 with a residual of 0.75 mV and a drift residual of 0.85 mV (signoff sim, 2026-12-22). The calibration view and the decap came in together, and the run did not separate their effects. On the view the same stall then appeared at fast_cold in trim and shift with or without the decap, so it is not a supply effect: trim and shift now run with a step limit of 0.08 ns in place of 0.1 ns (see the note on the trim testbench's timestep stalls). In the fresh-clone run of ecc3d1b (two cores, 2026-12-23) every trim and shift run of both configurations went through with no stalled cycle, all 8 samples at slow_cold_bcs among them; since the mismatch draws follow the order of the devices, which the bench change of that commit moved, its sample 7 is no longer the draw that stalled.
    * - R19
-     - The stress bench, which measures every transistor of the samplers, top-plate resets, drive enables, drivers, comparator and trim array over a conversion, found further devices over VDD + 0.1 V. The drivers' long-channel PMOS (0.15/2 um in the MSB drivers, 0.3/1 um in the LSB drivers) dump their channel charge on small internal nodes as they switch, so the MSB drivers' down_1 falls to -2.9 V (4.1 V Vds at typ, 5.5 V at fast_hot) and the LSB drivers' down rises to 1.56 V. The drive enables' starved inverters take track_1 to -0.67 V (1.87 V Vgs). In the top-plate reset gate_m rose about 0.6 ns before kick lifted low_rail back to ground (1.46 V at typ), and top_m's overshoot of about 0.95 V, when the plates of a lower bit rise before those of the bit above fall, stood 1.32 V from gate_m at slow_hot. The comparator's output latch left a stack node floating (1.53 V for 61 ns at fast_cold). At 1.08 V, logic edges take the samplers, the top-plate resets and the trim array's search switch 5 to 75 mV over the limit for 10 to 40 ps.
+     - The stress bench, which measures every transistor of the samplers, top-plate resets, drive enables, drivers, comparator and trim array over a conversion, found further devices over VDD + 0.1 V. The drivers' long-channel PMOS (0.15/2 um in the MSB drivers, 0.3/1 um in the LSB drivers) dump their channel charge on small internal nodes as they switch, so the MSB drivers' down_1 falls to -2.9 V (4.1 V Vds at typ, 5.5 V at fast_hot) and the LSB drivers' down rises to 1.56 V. The drive enables' starved inverters take track_1 to -0.67 V (1.87 V Vgs). In the top-plate reset gate_m rose about 0.6 ns before kick lifted low_rail back to ground (1.46 V at typ), and top_m's overshoot of about 0.95 V, when the plates of a lower bit rise before those of the bit above fall, stood 1.32 V from gate_m at slow_hot. The comparator's output latch left a stack node floating (1.53 V for 61 ns at fast_cold), and its kit nand2 cells still reach 1.37 V at typ for a moment as the latch flips. At 1.08 V, logic edges take the samplers, the top-plate resets and the trim array's search switch 5 to 75 mV over the limit for 10 to 40 ps.
      - breaks reliability at edges
      - The top-plate reset raises gate_m through nand(rst_top, kick) and holds gate_m about 0.2 VDD below ground instead of 0.3 VDD. No stack node of the top-plate reset or the comparator floats when its upper device turns off. The drivers and drive enables are to do their delaying with long devices that never switch, and the edges at 1.08 V are open.
-     - The top-plate resets are within the limit at typ, slow_hot and the fast corners, and 1.197 V at slow_cold for 30 ps. The comparator is within it everywhere (row comparator_stress). The drivers, drive enables and the edges at 1.08 V are listed in signoff/pending with the row device_stress (signoff sim of the stress bench at the five corners, 2026-12-23).
+     - The top-plate resets are within the limit at typ, slow_hot and the fast corners, and 1.197 V at slow_cold for 30 ps. The comparator's own transistors are within it everywhere (row comparator_stress). The drivers, drive enables, the output latch's kit cells (1.23 to 1.51 V) and the edges at 1.08 V are listed in signoff/pending with the row device_stress (two-core fresh-clone run of 0e58d8c, 2026-12-23).
 
 Crossing corners
 ----------------

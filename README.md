@@ -18,39 +18,42 @@ kawa-sar is a 10-bit, 500 kS/s differential SAR ADC hard macro for a microcontro
             [drive_enable]
 ```
 
-The DAC with both top-plate resets and their wiring is one level, dac_array. The samplers, the two drive enables and the 22 drivers around it form the next level, frontend, which the core and the settle and noise benches include. The trim, shift and probe benches simulate the calibration view instead: dac_array with each bottom plate held by its driver's output pair in the state that the logic leaves it, because the drivers and the bootstrap circuits stand still while the comparator calibrates and were most of the CPU time of those benches. The view_check bench runs the frontend and the view side by side and holds their trip points within 0.1 mV. The macro carries about 10 pF of its own supply decoupling (decap), which every bench places beside the 1 Ohm of the supply pin. A Python model of the converter (model/) takes its capacitances, comparator offset, trim levels and noise from block runs at each corner and mismatch sample and gives SNDR, DNL and INL. The logic has a self-checking cocotb bench around that model, an Icarus reset test, and a routed block from the kit's OpenROAD flow, whose power is part of the power row. The datasheet is doc/datasheet.md.
+The DAC with both top-plate resets and their wiring is one level, dac_array. The samplers, the two drive enables and the 22 drivers around it form the next level, frontend, which the core and the settle and noise benches include. The trim, shift and probe benches simulate the calibration view instead: dac_array with each bottom plate held by its driver's output pair in the state that the logic leaves it, because the drivers and the bootstrap circuits stand still while the comparator calibrates and were most of the CPU time of those benches. The view_check bench runs the frontend and the view side by side and holds their trip points within 0.1 mV. The stress bench runs the frontend, comparator and trim array through a conversion 0.1 V beyond negative full scale and the first five cycles of one beyond positive full scale, with the logic's sequence from sources (measure/stress_sequence.py prints them), and reports the largest Vgs, Vgd and Vds of every transistor by block against VDD + 0.1 V, edges included. The macro carries about 10 pF of its own supply decoupling (decap), which every bench places beside the 1 Ohm of the supply pin. A Python model of the converter (model/) takes its capacitances, comparator offset, trim levels and noise from block runs at each corner and mismatch sample and gives SNDR, DNL and INL. The logic has a self-checking cocotb bench around that model, an Icarus reset test, and a routed block from the kit's OpenROAD flow, whose power is part of the power row. The datasheet is doc/datasheet.md.
 
 ## Results
 
-Every figure below is from one `signoff run` of each configuration in a fresh clone of commit 17bbae1, run as CI runs it and confined to two cores (`taskset -c 0,1 bash .ci/run` with an empty HOME and CI=true, 2026-12-23): cdac SIGNOFF PASS, kawa_sar SIGNOFF PASS (28 of 28 rows, 3 of 3 planted faults caught), crossings SIGNOFF PASS (18 of 18 rows). The whole-circuit benches and every bench that loads the DAC simulate its extracted netlist (Magic, capacitance only). The other blocks are transistor schematics with estimated wire loads, and noise is an estimate from .noise. Rows with samples give the worst of 8 fixed-seed mismatch samples at each corner, and model rows the mean plus or minus 3 sigma of 30 draws. The datasheet (doc/datasheet.md) gives the same figures by corner.
+Every figure below is from one `signoff run` of each configuration in a fresh clone of commit 0e58d8c, run as CI runs it and confined to two cores (`taskset -c 0,1 bash .ci/run` with an empty HOME and CI=true, 2026-12-23): cdac SIGNOFF PASS, crossings SIGNOFF PASS (18 of 18 rows), kawa_sar FAULTS_VERDICT with 30 of 31 rows met and the row device_stress missed and listed in signoff/pending. The whole-circuit benches and every bench that loads the DAC simulate its extracted netlist (Magic, capacitance only). The other blocks are transistor schematics with estimated wire loads, and noise is an estimate from .noise. Rows with samples give the worst of 8 fixed-seed mismatch samples at each corner, and model rows the mean plus or minus 3 sigma of 30 draws. The datasheet (doc/datasheet.md) gives the same figures in its specification table, while its sections on offsets, linearity, power and area are still from the run of commit 17bbae1.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | codes_typ: largest code error of four DC inputs (codes 51, 384, 639, 972) | 4 LSB | 0 LSB, every code exact | convert, typ |
 | codes: the same at every corner | 4 LSB | 1 LSB at slow_hot (50, 383, 638, 971), 0 at the other four | convert, five corners |
+| lowest_l (own row): lowest L from the first conversion on | -0.1 V | 0.255 V (fast_hot) to 0.270 V (slow_hot) | convert, five corners |
 | ready: cycles from reset release to READY | 64 | 53.8 | convert, five corners |
 | trim code found with one input threshold raised 30 mV, and at each DONE | above 32 | 44 (fast_hot) to 51 (slow_cold), the same at every DONE | convert, five corners |
 | agree: model against transistor codes on the same four inputs | 1 LSB | 1 LSB at slow_hot, 0 at the other four | convert's post script, five corners |
 | model_trim (own row): model against transistor trim code after the fourth conversion | 1 code | 0 at every corner | convert's post script, five corners |
-| power: analog blocks on transistors plus the routed logic from OpenSTA with the corrected Liberty | 60 uW | 29.7 uW (8.50 analog, 21.2 logic) | convert, typ; routed logic |
+| power: analog blocks on transistors plus the routed logic from OpenSTA with the corrected Liberty | 60 uW | 28.9 uW (7.28 analog, 21.6 logic) | convert, typ; routed logic |
 | cell_power_ratio (own row): corrected Liberty against the kit's transistor netlists, idle flop with D = Q = 0 and 1, toggling flop, clock gate off and on | 1 to 2 | 1.05 to 1.63 | power bench |
-| settle: sampled error after a full-scale step | 0.5 LSB | 0.0009 LSB (slow_cold) to 0.070 LSB (fast_hot) | settle, five corners |
-| sampler_stress (own row): margin below VDD + 0.1 V in steady track and hold, both samplers and both top-plate resets | 0 V | 0.0998 V (slow_hot) | settle, five corners |
-| offset_mismatch: residual offset after calibration | 2 mV | 1.025 mV (slow_hot sample 7) | trim, five corners, 8 samples |
-| offset_raw: offset before trim (stated) | none | -4.7 to +4.2 mV | trim, five corners, 8 samples |
-| offset_stretch (stretch row) | 0.9 mV | missed in 8 of 40 samples, 1.025 mV worst | trim, five corners, 8 samples |
-| offset_shift: residual with one input threshold raised 30 mV | 2 mV | 1.25 mV (fast_hot sample 8) | shift, five corners, 8 samples |
-| offset_drift (own row): residual after the temperature, then the supply, moves and the trim is tracked | 2 mV | 1.45 mV (typ sample 5) | shift, five corners, 8 samples |
+| settle: sampled error after a full-scale step | 0.5 LSB | 0.0003 LSB (slow_cold) to 0.086 LSB (fast_hot) | settle, five corners |
+| sampler_stress (own row): margin below VDD + 0.1 V in steady track and hold, both samplers and both top-plate resets | 0 V | 0.0997 V (slow_hot) | settle, five corners |
+| device_stress (own row, listed in signoff/pending): margin below VDD + 0.1 V at every instant of the stress bench, every transistor of the samplers, top-plate resets, drive enables, drivers, comparator and trim array | 0 V | missed at every corner: drivers 2.87 V (slow_cold) to 5.54 V (fast_hot), drive enables 1.70 to 2.03 V, the comparator's output-latch kit cells 1.23 to 1.51 V, and at 1.08 V samplers 1.185 V, top-plate resets 1.197 V and the trim array's search switch 1.255 V; the lowest M is -0.33 V and the lowest L 0.25 V | stress, five corners |
+| comparator_stress (own row): the same margin for the comparator's own transistors | 0 V | 0.013 V (slow_hot, 1.167 V) to 0.034 V (fast_cold, 1.386 V) | stress, five corners |
+| offset_mismatch: residual offset after calibration | 2 mV | 1.125 mV (fast_hot sample 7) | trim, five corners, 8 samples |
+| offset_raw: offset before trim (stated) | none | -2.6 to +3.9 mV | trim, five corners, 8 samples |
+| offset_stretch (stretch row) | 0.9 mV | missed in 4 of 40 samples, 1.125 mV worst | trim, five corners, 8 samples |
+| offset_shift: residual with one input threshold raised 30 mV | 2 mV | 1.35 mV (slow_hot sample 3) | shift, five corners, 8 samples |
+| offset_drift (own row): residual after the temperature, then the supply, moves and the trim is tracked | 2 mV | 1.35 mV (slow_cold sample 3) | shift, five corners, 8 samples |
 | probe_code_shift (own row): probe trip point with code 0 against code 1023 on the plates | 0.3 mV | 0.025 mV, the bisection's resolution | probe, five corners |
-| view_trip (own row): trip point of the calibration view against the whole frontend, inn threshold raised 30 mV, trim code 47, plates grounded and after code 1023 | 0.1 mV | 0 mV at the 0.01 mV resolution, with trip points from -5.47 mV (fast_hot) to +6.80 mV (slow_cold) | view_check, five corners |
-| trim_range: smaller reach of the end codes | 45 mV | 52.7 mV (slow_cold) to 78.7 mV (fast_hot) | trim, five corners |
-| noise: input-referred, an estimate from .noise | 500 uV | 103 uV (slow_cold) to 195 uV (fast_hot) | noise, five corners |
-| sndr: 19.9 kHz at -1 dBFS, 125 C | 55 dB | 59.4 dB (fast_hot), 3 sigma below the mean of 30 draws | model, typ, slow_hot and fast_hot at 125 C |
-| dnl | 0.8 LSB | 0.44 LSB (fast_cold) | model, five corners, 30 draws |
-| inl (stretch row) | 1 LSB | 0.34 LSB (fast_cold) | model, five corners, 30 draws |
-| logic_bench: failed checks of the cocotb bench around the model | 0 | 0 of 97,307 | logic bench |
+| view_trip (own row): trip point of the calibration view against the whole frontend, inn threshold raised 30 mV, trim code 47, plates grounded and after code 1023 | 0.1 mV | 0 mV at the 0.01 mV resolution, with trip points from -5.47 mV (fast_hot) to +6.76 mV (slow_cold) | view_check, five corners |
+| trim_range: smaller reach of the end codes | 45 mV | 52.9 mV (slow_cold) | trim, five corners |
+| noise: input-referred, an estimate from .noise | 500 uV | 102 uV (slow_cold) to 193 uV (fast_hot) | noise, five corners |
+| sndr: 19.9 kHz at -1 dBFS, 125 C | 55 dB | 59.7 dB (fast_hot), 3 sigma below the mean of 30 draws | model, typ, slow_hot and fast_hot at 125 C |
+| dnl | 0.8 LSB | 0.53 LSB (fast_cold) | model, five corners, 30 draws |
+| inl (stretch row) | 1 LSB | 0.31 LSB (fast_cold) | model, five corners, 30 draws |
+| logic_bench: failed checks of the cocotb bench around the model | 0 | 0 of 99,491 | logic bench |
 | reset_test: output bits unknown after reset | 0 | 0 | Icarus reset test |
-| route, setup_slack, hold_slack: routed logic, slow and fast Liberty, 5% derate | 0, 0 ns, 0 ns | 0 violations, 8.69 ns setup (slow), 0.116 ns hold (fast) | flow bench |
+| route, setup_slack, hold_slack: routed logic, slow and fast Liberty, 5% derate | 0, 0 ns, 0 ns | 0 violations, 8.68 ns setup (slow), 0.106 ns hold (fast) | flow bench |
 | input 20 mV beyond either end of full scale | 1023 and 0 | 1023 and 0 | restart, typ |
 | cycles to READY after RST_N is pulled low in a conversion | 64 | 53.8, READY low while RST_N is held, next code 638 for 639 | restart, typ |
 | bridge_error (cdac configuration): LSB array against 31/32 of an MSB unit | 0.14 LSB | -0.086 LSB (fast_hot) to +0.032 LSB (slow corners) | cdac_bridge, five corners, extracted |
@@ -58,7 +61,7 @@ Every figure below is from one `signoff run` of each configuration in a fresh cl
 | planted faults: bridge side with two digits swapped (dnl), top_l reset cascode gate on reset_gate (sampler_stress), tracking vote at four (logic_bench), bridge drawn at the unit size (bridge_error, cdac configuration) | caught | all four caught | kawa_sar and cdac configurations |
 | crossings: settle, residual, range, noise, shift and drift at three crossing corners | as above | 18 of 18 rows met | crossings configuration, 8 samples |
 
-The crossing corners and their figures are in the design review (Crossing corners). The open items listed in signoff/pending are the peak device voltages at the edges of track and in the comparator, the logic's power against its budget of 15 uW (21.2 uW), and the CPU time of convert.
+The crossing corners and their figures are in the design review (Crossing corners). The open items listed in signoff/pending are the device voltages that the stress bench finds over VDD + 0.1 V (row device_stress) with the planted fault that waits for that row, the logic's power against its budget of 15 uW, and the CPU time of convert and of the whole sign-off.
 
 ## CPU time
 

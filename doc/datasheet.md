@@ -56,29 +56,33 @@ The trim code is tracked in cycle 14 of every conversion by up and down probes. 
 
 ## Specification
 
+The figures in this table are from the two-core fresh-clone run of commit 0e58d8c (2026-12-23). The sections below on offsets, linearity, power and area, and their plots, are from the run of commit 17bbae1, before the changes of commit 0e58d8c to the comparator, samplers, top-plate resets and logic, and were not redrawn.
+
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | Code error of four DC inputs (codes 51, 384, 639, 972) after calibration, typical | 4 LSB | 0 LSB, every code exact | convert, typ | extracted |
 | The same at every corner | 4 LSB | 1 LSB (slow_hot reads 50, 383, 638, 971), 0 elsewhere | convert, five corners | extracted |
+| Lowest L from the first conversion on (project row) | at least -0.1 V | 0.255 V (fast_hot) | convert, five corners | extracted |
+| Largest device voltage of the comparator's own transistors on the stress bench (project row) | VDD + 0.1 V | 1.167 V at slow_hot (13 mV margin) to 1.386 V at fast_cold | stress, five corners | extracted |
 | Cycles from reset release to READY | 64 | 53.8 | convert, five corners | extracted |
-| Sampled error after a full-scale step in the 375 ns track phase | 0.5 LSB | 0.070 LSB (fast_hot) | settle, five corners | extracted |
-| Residual offset after calibration | 2 mV | 1.025 mV (slow_hot, sample 7) | trim, five corners, 8 mismatch samples | extracted |
-| Residual offset with one input threshold shifted 30 mV | 2 mV | 1.25 mV (fast_hot, sample 8) | shift, five corners, 8 samples | extracted |
-| Residual offset after temperature and supply move with tracking | 2 mV | 1.45 mV (typ, sample 5) | shift, five corners, 8 samples | extracted |
-| Residual offset, stretch | 0.9 mV | 1.025 mV, missed in 8 of 40 samples | trim, five corners, 8 samples | extracted |
-| Trim reach, smaller end | at least 45 mV | 52.7 mV (slow_cold) to 78.7 mV (fast_hot) | trim, five corners | extracted |
-| Comparator input noise, an estimate from .noise over the integration phase | 500 uV | 103 uV (slow_cold) to 195 uV (fast_hot) | noise, five corners | schematic |
-| SNDR, 19.9 kHz at -1 dBFS, 125 C, mean - 3 sigma of 30 draws | at least 55 dB | 59.4 dB (fast_hot), 59.6 (typ), 59.7 (slow_hot) | model, three process corners at 125 C | model |
-| DNL (end-point), mean + 3 sigma of 30 draws | 0.8 LSB | 0.44 LSB (fast corners), 0.42 (slow corners), 0.41 (typ) | model, five corners | model |
-| INL (end-point), mean + 3 sigma of 30 draws, stretch | 1 LSB | 0.34 LSB (fast corners) | model, five corners | model |
+| Sampled error after a full-scale step in the 375 ns track phase | 0.5 LSB | 0.086 LSB (fast_hot) | settle, five corners | extracted |
+| Residual offset after calibration | 2 mV | 1.125 mV (fast_hot, sample 7) | trim, five corners, 8 mismatch samples | extracted |
+| Residual offset with one input threshold shifted 30 mV | 2 mV | 1.35 mV (slow_hot, sample 3) | shift, five corners, 8 samples | extracted |
+| Residual offset after temperature and supply move with tracking | 2 mV | 1.35 mV (slow_cold, sample 3) | shift, five corners, 8 samples | extracted |
+| Residual offset, stretch | 0.9 mV | 1.125 mV, missed in 4 of 40 samples | trim, five corners, 8 samples | extracted |
+| Trim reach, smaller end | at least 45 mV | 52.9 mV (slow_cold) | trim, five corners | extracted |
+| Comparator input noise, an estimate from .noise over the integration phase | 500 uV | 102 uV (slow_cold) to 193 uV (fast_hot) | noise, five corners | schematic |
+| SNDR, 19.9 kHz at -1 dBFS, 125 C, mean - 3 sigma of 30 draws | at least 55 dB | 59.7 dB (fast_hot) | model, three process corners at 125 C | model |
+| DNL (end-point), mean + 3 sigma of 30 draws | 0.8 LSB | 0.53 LSB (fast_cold) | model, five corners | model |
+| INL (end-point), mean + 3 sigma of 30 draws, stretch | 1 LSB | 0.31 LSB (fast_cold) | model, five corners | model |
 | Model against transistor codes on the four inputs | 1 LSB | 1 LSB at slow_hot, 0 at the other four | convert's post script, five corners | model and extracted |
 | Model against transistor trim code after the fourth conversion (project row) | 1 code | 0 codes at every corner | convert's post script, five corners | model and extracted |
-| Power at 1.2 V, 27 C | 60 uW | 29.7 uW: 8.50 uW analog (VDD, VREF, VRST) and 21.2 uW logic | convert, typ, and the routed logic in OpenSTA with the corrected Liberty | extracted, and routed logic |
+| Power at 1.2 V, 27 C | 60 uW | 28.9 uW: 7.28 uW analog (VDD, VREF, VRST) and 21.6 uW logic | convert, typ, and the routed logic in OpenSTA with the corrected Liberty | extracted, and routed logic |
 | Corrected Liberty against kit cells on transistors (project row) | 1 to 2 | 1.05 to 1.63 over five cases | power bench | kit cells |
-| Logic bench failures | 0 | 0 of 97,307 checks | logic bench (cocotb on Icarus) | RTL |
+| Logic bench failures | 0 | 0 of 99,491 checks | logic bench (cocotb on Icarus) | RTL |
 | Unknown output bits after reset | 0 | 0 | reset test (Icarus) | RTL |
 | Route violations of the logic | 0 | 0 | flow bench | routed logic |
-| Setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | setup 8.69 ns (slow), hold 0.116 ns (fast) | flow bench | routed logic |
+| Setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | setup 8.68 ns (slow), hold 0.106 ns (fast) | flow bench | routed logic |
 | Code of inputs 20 mV beyond full scale | 1023 and 0 | 1023 and 0 | restart, typ | extracted |
 | Cycles to READY after RST_N pulled low in a conversion | 64 | 53.8, first code after it 638 for 639 | restart, typ | extracted |
 
@@ -163,5 +167,5 @@ No long run failed.
 ## Open items
 
 - The stretch row on residual offset (0.9 mV) is missed in 8 of 40 samples, worst 1.025 mV. It needs a seventh trim bit, which the 6-bit array of the specification does not have.
-- Not every device stays within VDD + 0.1 V at every instant yet. On the stress bench (a conversion 0.1 V beyond negative full scale and the start of one beyond positive full scale, inputs between 0 and 1.0 V), the drivers reach 2.9 to 5.5 V and the drive enables 1.7 to 2.0 V for fractions of a ns at their edges, and at 1.08 V the samplers, top-plate resets and the trim array's search switch exceed 1.18 V by 5 to 75 mV for 10 to 40 ps (signoff sim, 2026-12-23). The comparator is within the limit at every corner, and so is every other block at typ.
+- Not every device stays within VDD + 0.1 V at every instant yet. On the stress bench (a conversion 0.1 V beyond negative full scale and the start of one beyond positive full scale, inputs between 0 and 1.0 V), the drivers reach 2.9 to 5.5 V and the drive enables 1.7 to 2.0 V for fractions of a ns at their edges, the kit nand2 cells of the comparator's output latch reach 1.23 to 1.51 V, and at 1.08 V the samplers, top-plate resets and the trim array's search switch exceed 1.18 V by 5 to 75 mV for 10 to 40 ps (two-core fresh-clone run of 0e58d8c, 2026-12-23). The comparator's own transistors are within the limit at every corner, and the samplers, top-plate resets and trim array at typ and the fast corners.
 - The supply decoupling is a thin-oxide gate whose leakage adds 0.4 uW at typ and 5.7 uW at fast_hot.
