@@ -22,7 +22,7 @@ The DAC with both top-plate resets and their wiring is one level, dac_array. The
 
 ## Results
 
-Every figure below is from one `signoff run` of each configuration in a fresh clone of commit 0e58d8c, run as CI runs it and confined to two cores (`taskset -c 0,1 bash .ci/run` with an empty HOME and CI=true, 2026-12-23): cdac SIGNOFF PASS, crossings SIGNOFF PASS (18 of 18 rows), kawa_sar FAULTS_VERDICT with 30 of 31 rows met and the row device_stress missed and listed in signoff/pending. The whole-circuit benches and every bench that loads the DAC simulate its extracted netlist (Magic, capacitance only). The other blocks are transistor schematics with estimated wire loads, and noise is an estimate from .noise. Rows with samples give the worst of 8 fixed-seed mismatch samples at each corner, and model rows the mean plus or minus 3 sigma of 30 draws. The datasheet (doc/datasheet.md) gives the same figures in its specification table, while its sections on offsets, linearity, power and area are still from the run of commit 17bbae1.
+Every figure below is from one `signoff run` of each configuration in a fresh clone of commit 0e58d8c, run as CI runs it and confined to two cores (`taskset -c 0,1 bash .ci/run` with an empty HOME and CI=true, 2026-12-23): cdac SIGNOFF PASS, crossings SIGNOFF PASS (18 of 18 rows), kawa_sar SIGNOFF OPEN (3 of 3 planted faults caught) with 30 of 31 rows met and the row device_stress missed and listed in signoff/pending. The whole-circuit benches and every bench that loads the DAC simulate its extracted netlist (Magic, capacitance only). The other blocks are transistor schematics with estimated wire loads, and noise is an estimate from .noise. Rows with samples give the worst of 8 fixed-seed mismatch samples at each corner, and model rows the mean plus or minus 3 sigma of 30 draws. The datasheet (doc/datasheet.md) gives the same figures in its specification table, while its sections on offsets, linearity, power and area are still from the run of commit 17bbae1.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -65,30 +65,31 @@ The crossing corners and their figures are in the design review (Crossing corner
 
 ## CPU time
 
-CI prints the CPU time of every run after the sign-off (`python3 -m measure.cpu`): the analysis time from each deck's rusage, plus the model block runs of convert's post script, and for the command benches (model, logic, reset, flow, power) the CPU time of the command and its children, which each prints as cpu_s. The table below is that print from the fresh-clone run of commit 17bbae1 confined to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, CI=true, 2026-12-23), which took 5,469 s (91 minutes) of wall time with nothing else simulating on the machine. The budget of kawa-sar architecture (section Budgets) is 180 minutes of CPU for the whole sign-off of every configuration, so that a two-core run ends within 110 minutes with its install, build and tests, 10 minutes for convert at one corner and 12 for restart.
+CI prints the CPU time of every run after the sign-off (`python3 -m measure.cpu`): the analysis time from each deck's rusage, plus the model block runs of convert's post script, and for the command benches (model, logic, reset, flow, power) the CPU time of the command and its children, which each prints as cpu_s. The table below is that print from the fresh-clone run of commit 0e58d8c confined to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, CI=true, 2026-12-23). The budget of kawa-sar architecture (section Budgets) is 180 minutes of CPU for the whole sign-off of every configuration, so that a two-core run ends within 110 minutes with its install, build and tests, 10 minutes for convert at one corner and 12 for restart.
 
 | Configuration | Bench | Runs | CPU s, all runs | CPU s, longest run |
 |---|---|---|---|---|
-| kawa_sar | convert | 5 | 2,930 | 631 |
-| kawa_sar | restart | 1 | 716 | 716 |
-| kawa_sar | settle | 5 | 113 | 29 |
-| kawa_sar | trim | 45 | 1,389 | 42 |
-| kawa_sar | shift | 40 | 1,511 | 41 |
-| kawa_sar | probe | 5 | 91 | 19 |
-| kawa_sar | view_check | 5 | 436 | 93 |
-| kawa_sar | noise | 5 | 37 | 9 |
-| kawa_sar | model | 240 | 498 | 2 |
-| kawa_sar | logic, reset, flow | 3 | 3 | 3 |
-| kawa_sar | power | 1 | 9 | 9 |
-| kawa_sar | faults: model under the bridge fault, settle under the cascode fault, logic under the vote fault | 156 | 417 | 24 |
-| crossings | settle | 3 | 65 | 26 |
-| crossings | trim | 24 | 670 | 42 |
-| crossings | shift | 24 | 947 | 46 |
-| crossings | noise | 3 | 24 | 10 |
+| kawa_sar | convert | 5 | 4,796 | 1,036 |
+| kawa_sar | restart | 1 | 1,365 | 1,365 |
+| kawa_sar | settle | 5 | 142 | 34 |
+| kawa_sar | stress | 5 | 795 | 192 |
+| kawa_sar | trim | 45 | 1,892 | 68 |
+| kawa_sar | shift | 40 | 2,420 | 79 |
+| kawa_sar | probe | 5 | 176 | 42 |
+| kawa_sar | view_check | 5 | 759 | 177 |
+| kawa_sar | noise | 5 | 65 | 17 |
+| kawa_sar | model | 240 | 823 | 5 |
+| kawa_sar | logic, reset, flow | 3 | 4 | 4 |
+| kawa_sar | power | 1 | 13 | 13 |
+| kawa_sar | faults: model under the bridge fault, settle under the cascode fault, logic under the vote fault | 156 | 652 | 37 |
+| crossings | settle | 3 | 127 | 59 |
+| crossings | trim | 24 | 1,300 | 81 |
+| crossings | shift | 24 | 1,743 | 95 |
+| crossings | noise | 3 | 45 | 19 |
 | cdac | cdac_bridge, with and without the planted fault | 10 | 2 | 0 |
-| all | | 575 | 9,862 (164.4 minutes) | |
+| all | | 580 | 17,121 (285.3 minutes) | |
 
-The whole sign-off took 164.4 minutes against its 180 in this run, and restart (716 s) kept within its 720 s, while convert (631 s at its longest) misses its 600 s by 31 s, a miss listed in signoff/pending. The analog decks are the same as in the two-core fresh-clone run of commit ecc3d1b (2026-12-23, 6,314 s of wall time), which took 11,464 s (191.1 minutes), convert 676 s at its longest and restart 914 s. Both runs were made alone on the same machine, so the 14% between them is the spread of CPU time from one run to the next, and the budget is met here with 15.6 minutes to spare, less than that spread. In the run of 9a6017c (8 cores), before the calibration view, the same sign-off took 25,954 s, with 11,564 s in trim and shift against 2,900 s here. The 8-core fresh-clone run of commit 05844eb (`bash .ci/run`, empty HOME, CI=true, 2026-12-23, 3,051 s of wall time) took 14,432 s (240.5 minutes), while the same run of commit ae57ee7 (2,200 s of wall time), with this table's decks, took 9,665 s (161.1 minutes), convert 560 s at its longest and restart 815 s, over its 720 s there. The attempts to cut it, with their figures, are in the notes on the calibration benches' and convert's CPU time.
+The run took 9,347 s (156 minutes) of wall time, and the sign-off took 285.3 minutes of CPU against its 180, a miss listed in signoff/pending. Two causes were told apart by running the commit before (877cf41) and this one side by side on the same machine at typ: settle, whose circuit barely changed, took 40.8 s and 33.1 s, while the comparator's early reset made trim 17%, probe 34% and noise 56% slower (39.0 against 45.6 s, 28.8 against 38.7 s, 13.1 against 20.5 s), from its extra devices and the extra time points of a reset inside every evaluation. The same settle run took 22 to 24 s earlier that day, so the machine ran about 1.7 times slower during this sign-off than during the run of commit 17bbae1 (164.4 minutes, convert 631 s at its longest, restart 716 s), which accounts for most of the rest. The attempts to cut the calibration benches' and convert's CPU time are in their notes.
 
 ## Running it
 
