@@ -3,9 +3,7 @@
 import argparse
 import sys
 
-import numpy as np
-
-from .stress import GROUND, NetlistError, cell_nodes
+from .stress import NetlistError, cell_nodes, worst
 from .waves import WaveError, Waves, corner_value, run_file
 
 EDGE_GUARD = 20e-9
@@ -37,21 +35,6 @@ def steady(time, track, threshold, stop):
     return keep
 
 
-def worst(waves, names, devices, side, keep):
-    """Largest |Vgs|, |Vgd| or |Vds| of a side's transistors over the kept samples, with where it was."""
-    def volts(node):
-        net = names[node]
-        return np.zeros_like(waves.time) if net == GROUND else waves[net]
-
-    best = (-1.0, "", "")
-    for device, drain, gate, source in devices:
-        for pair, high, low in (("vgs", gate, source), ("vgd", gate, drain), ("vds", drain, source)):
-            values = np.abs(volts(high) - volts(low))[keep]
-            if values.size and values.max() > best[0]:
-                best = (float(values.max()), f"{side}.{device}", pair)
-    return best
-
-
 def stress_figures(waves, sides, supply, stop):
     threshold = supply / 2
     keep_steady = steady(waves.time, waves, threshold, stop)
@@ -59,15 +42,15 @@ def stress_figures(waves, sides, supply, stop):
     if not keep_steady.any():
         raise WaveError("no steady sample before the end of the window")
     figures, places = {}, {}
-    steady_worst, peak_worst = (-1.0, "", ""), (-1.0, "", "")
+    steady_worst, peak_worst = (-1.0, "", "", 0.0), (-1.0, "", "", 0.0)
     for side, (names, devices) in sides.items():
         steady_worst = max(steady_worst, worst(waves, names, devices, side, keep_steady))
         peak_worst = max(peak_worst, worst(waves, names, devices, side, keep_all))
     figures["stress_steady_v"] = steady_worst[0]
     figures["stress_peak_v"] = peak_worst[0]
     figures["stress_margin_v"] = supply + 0.1 - steady_worst[0]
-    places["steady"] = steady_worst[1:]
-    places["peak"] = peak_worst[1:]
+    places["steady"] = steady_worst[1:3]
+    places["peak"] = peak_worst[1:3]
     return figures, places
 
 

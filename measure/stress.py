@@ -168,19 +168,25 @@ def nets(groups):
     return sorted(found)
 
 
-def worst(waves, names, devices, path):
-    """Largest |Vgs|, |Vgd| or |Vds| of an instance's transistors over the run, with where and when it was."""
+def worst(waves, names, devices, path, keep=None):
+    """Largest |Vgs|, |Vgd| or |Vds| of an instance's transistors over the kept samples (default the whole
+    run), with where and when it was."""
     def volts(node):
         net = names[node]
         return np.zeros_like(waves.time) if net == GROUND else waves[net]
 
+    if keep is None:
+        keep = np.ones_like(waves.time, dtype=bool)
+    time = waves.time[keep]
     best = (-1.0, "", "", 0.0)
     for device, drain, gate, source in devices:
         for pair, high, low in (("vgs", gate, source), ("vgd", gate, drain), ("vds", drain, source)):
-            values = np.abs(volts(high) - volts(low))
+            values = np.abs(volts(high) - volts(low))[keep]
+            if not values.size:
+                continue
             index = int(values.argmax())
             if values[index] > best[0]:
-                best = (float(values[index]), f"{path}.{device}", pair, float(waves.time[index]))
+                best = (float(values[index]), f"{path}.{device}", pair, float(time[index]))
     return best
 
 
