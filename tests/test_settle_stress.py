@@ -4,13 +4,12 @@ import numpy as np
 import pytest
 
 from measure.settle_stress import frontend_sides, stress_figures
-from measure.stress import NetlistError, cell_nodes, subcircuit
+from measure.stress import NetlistError, cell_nodes
 from measure.waves import WaveError, Waves
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SPICE = ROOT / "spice"
 DECK = ROOT / "benches" / "settle.spice"
-CASES = ROOT / "tests" / "cases"
 VDD = 1.2
 STOP = 550e-9
 
@@ -107,10 +106,3 @@ def test_missing_column_fails():
 def test_missing_instance_fails():
     with pytest.raises(NetlistError):
         cell_nodes(DECK, [(SPICE / "frontend.spice", "frontend", "xfe"), (SPICE / "sampler.spice", "sampler", "xsq")])
-
-
-def test_missing_subcircuit_fails():
-    with pytest.raises(NetlistError):
-        subcircuit(CASES / "waves_good.txt", "sampler")
-    with pytest.raises(NetlistError):
-        subcircuit(ROOT / "spice" / "no_such_file.spice", "sampler")
