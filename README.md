@@ -26,8 +26,8 @@ Every figure below is from one `signoff run` of each configuration in a fresh cl
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| codes_typ: largest code error of four DC inputs (codes 51, 384, 639, 972) | 4 LSB | 0 LSB, every code exact | convert, typ |
-| codes: the same at every corner | 4 LSB | 1 LSB at slow_hot (50, 383, 638, 971), 0 at the other four | convert, five corners |
+| codes_typ: largest code error of four DC inputs (codes 51, 384, 639, 972) with one input threshold raised 30 mV | 4 LSB | 0 LSB, every code exact in this run | convert, typ |
+| codes: the same inputs and threshold shift at every corner | 4 LSB | 1 LSB at slow_hot (50, 383, 638, 971), 0 at the other four | convert, five corners |
 | lowest_l (own row): lowest L from the first conversion on | -0.1 V | 0.255 V (fast_hot) to 0.270 V (slow_hot) | convert, five corners |
 | ready: cycles from reset release to READY | 64 | 53.8 | convert, five corners |
 | trim code found with one input threshold raised 30 mV, and at each DONE | above 32 | 44 (fast_hot) to 51 (slow_cold), the same at every DONE | convert, five corners |

@@ -60,8 +60,8 @@ The figures in this table are from the two-core fresh-clone run of commit 0e58d8
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Code error of four DC inputs (codes 51, 384, 639, 972) after calibration, typical | 4 LSB | 0 LSB, every code exact | convert, typ | extracted |
-| The same at every corner | 4 LSB | 1 LSB (slow_hot reads 50, 383, 638, 971), 0 elsewhere | convert, five corners | extracted |
+| Code error of four DC inputs (codes 51, 384, 639, 972) after calibration with one input threshold raised 30 mV, typical | 4 LSB | 0 LSB, every code exact in this run | convert, typ | extracted |
+| The same inputs and threshold shift at every corner | 4 LSB | 1 LSB (slow_hot reads 50, 383, 638, 971), 0 elsewhere | convert, five corners | extracted |
 | Lowest L from the first conversion on (project row) | at least -0.1 V | 0.255 V (fast_hot) | convert, five corners | extracted |
 | Largest device voltage of the comparator's own transistors on the stress bench (project row) | VDD + 0.1 V | 1.167 V at slow_hot (13 mV margin) to 1.386 V at fast_cold | stress, five corners | extracted |
 | Cycles from reset release to READY | 64 | 53.8 | convert, five corners | extracted |
@@ -85,6 +85,8 @@ The figures in this table are from the two-core fresh-clone run of commit 0e58d8
 | Setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | setup 8.68 ns (slow), hold 0.106 ns (fast) | flow bench | routed logic |
 | Code of inputs 20 mV beyond full scale | 1023 and 0 | 1023 and 0 | restart, typ | extracted |
 | Cycles to READY after RST_N pulled low in a conversion | 64 | 53.8, first code after it 638 for 639 | restart, typ | extracted |
+
+The residual offset after trim, up to half a trim step, can move an input near the middle of a code by one code.
 
 "Extracted" means the whole circuit or the block bench with the drawn DAC's extracted netlist and every other block as a schematic. The model's transition levels come from its static charge equations with the noise off, and its SNDR record includes kT/C and the comparator noise from the block run, with the noise seed printed by each run. In the model the residual offset is the trim level nearest zero, estimated statically from the pair's current difference and the trim's capacitance in the integration phase. The model's trim step takes the mean of both sides' integration currents, and its trim code in convert's post script equals the transistor runs' at every corner. Its four codes differ from the transistor codes by at most 1 LSB. DNL and INL are end-point figures, taken against the straight line through the first and last transitions.
 
